@@ -1,0 +1,19 @@
+* nitidrail quiescent current
+
+.include steady.inc
+vvin vin 0 {vdd}
+
+* 10 uA load through an ammeter, tapered to zero below 0.3 V
+vmeas vout load 0
+bload load 0 i = 10u*min(1, max(v(load), 0)/0.3)
+xdut vin 0 vout vref ibias vddl pd boost vfb vfb nitidrail_analog
+
+.control
+set num_threads=1
+tran 0.5u 200u
+meas tran iin avg i(vvin) from=180u to=200u
+meas tran iout avg i(vmeas) from=180u to=200u
+let iq = 1e6*(-iin - iout)
+echo "iq_ua = $&iq"
+.endc
+.end

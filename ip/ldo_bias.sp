@@ -1,0 +1,38 @@
+* ldo_bias bias mirror and ibias switch
+
+.subckt ldo_bias vin vss ibias en_hv gl_pd boost tail rsink
+* ibias switch, two in series so that neither sees the whole vin across its oxide in power-down
+* the upper device has its gate on vin and holds the lower drain near vin - 1 V
+xmca ibias vin ca vss sg13_hv_nmos w=10u l=1u ng=1
+xmsw ca en_hv bias vss sg13_hv_nmos w=10u l=1u ng=1
+
+* diode, two units of W/L 2 at 0.5 uA each, moderate inversion for a low VDS,sat
+xmd1 bias bias vss vss sg13_hv_nmos w=4u l=2u ng=1
+xmd2 bias bias vss vss sg13_hv_nmos w=4u l=2u ng=1
+
+* tail leg, four units for 2 uA
+xmt1 tail bias vss vss sg13_hv_nmos w=4u l=2u ng=1
+xmt2 tail bias vss vss sg13_hv_nmos w=4u l=2u ng=1
+xmt3 tail bias vss vss sg13_hv_nmos w=4u l=2u ng=1
+xmt4 tail bias vss vss sg13_hv_nmos w=4u l=2u ng=1
+
+* boost leg, four more units through a vddl-level switch, doubles the tail only
+xmb1 tail bias bsrc vss sg13_hv_nmos w=4u l=2u ng=1
+xmb2 tail bias bsrc vss sg13_hv_nmos w=4u l=2u ng=1
+xmb3 tail bias bsrc vss sg13_hv_nmos w=4u l=2u ng=1
+xmb4 tail bias bsrc vss sg13_hv_nmos w=4u l=2u ng=1
+xmbsw bsrc boost vss vss sg13_hv_nmos w=8u l=0.5u ng=1
+
+* replica sink, one unit for 0.5 uA
+xmr1 rsink bias vss vss sg13_hv_nmos w=4u l=2u ng=1
+
+* gate-line pull-down for power-down
+xmpd bias gl_pd vss vss sg13_hv_nmos w=1u l=1u ng=1
+
+* wire loads
+xwire_ca ca vss cparasitic c=3f
+xwire_bias bias vss cparasitic c=10f
+xwire_bsrc bsrc vss cparasitic c=3f
+xwire_tail tail vss cparasitic c=5f
+xwire_rsink rsink vss cparasitic c=5f
+.ends ldo_bias

@@ -1,0 +1,23 @@
+* ldo_ea error amplifier first stage
+
+.subckt ldo_ea vin vss vref vfb pg tail
+* input pair, 1 uA a side near weak inversion (W/L 25, gm/ID about 24, gm1 about 24 uS)
+xm1 d1 vfb tail vss sg13_hv_nmos w=50u l=2u ng=5
+xm2 d2 vref tail vss sg13_hv_nmos w=50u l=2u ng=5
+
+* cascodes with their gates on vin keep the pair drains below vin - 0.7 V, so that the pair sees
+* under 3.3 V from gate to drain in power-down, when vfb is at 0 V and the mirror side floats to vin
+xmc1 mir vin d1 vss sg13_hv_nmos w=10u l=1u ng=1
+xmc2 pg vin d2 vss sg13_hv_nmos w=10u l=1u ng=1
+
+* mirror load on vin, W/L 1 in strong inversion so gm3 stays under half of gm1
+xm3 mir mir vin vin sg13_hv_pmos w=4u l=4u ng=1
+xm4 pg mir vin vin sg13_hv_pmos w=4u l=4u ng=1
+
+* wire loads
+xwire_d1 d1 vss cparasitic c=3f
+xwire_d2 d2 vss cparasitic c=3f
+xwire_mir mir vss cparasitic c=5f
+xwire_tail tail vss cparasitic c=5f
+xwire_pg pg vss cparasitic c=10f
+.ends ldo_ea
