@@ -9,7 +9,9 @@ PYTHON ?= python3
 all: gmid seq
 
 # gm/ID tables of the hv devices at the three corners
-gmid:
+gmid: build/gmid/summary.txt
+
+build/gmid/summary.txt: sizing/gmid.py
 	$(PYTHON) sizing/gmid.py extract --out build/gmid
 
 # Verilator library of the sequencer for ngspice's d_cosim

@@ -11,6 +11,7 @@ xdut vin 0 vout vref ibias vddl pd boost vfb vfb nitidrail_analog
 .control
 set num_threads=1
 tran 0.05u 150u
+wrdata loadstep.txt v(vout) v(ctl)
 meas tran vstart avg v(vout) from=30u to=40u
 meas tran vlow min v(vout) from=40u to=90u
 meas tran vhigh max v(vout) from=85u to=150u

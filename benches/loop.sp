@@ -19,6 +19,7 @@ ac dec 40 10 1g
 let loop = -v(vfb_div)/v(vfb)
 let gain = db(loop)
 let phase = 180/pi*cph(loop)
+wrdata loop.txt gain phase
 meas ac ugf when gain=0 fall=1
 meas ac phase_ugf find phase at=ugf
 let pm = 180 + phase_ugf

@@ -2,11 +2,11 @@
 
 .subckt ldo_bias vin vss ibias en_hv gl_pd boost tail rsink
 * ibias switch, two in series so that neither sees the whole vin across its oxide in power-down
-* the upper device has its gate on vin and holds the lower drain near vin - 1 V
+* the upper device has its gate on vin and holds the lower drain near vin - 0.7 V
 xmca ibias vin ca vss sg13_hv_nmos w=10u l=1u ng=1
 xmsw ca en_hv bias vss sg13_hv_nmos w=10u l=1u ng=1
 
-* diode, two units of W/L 2 at 0.5 uA each, moderate inversion for a low VDS,sat
+* diode, two units of W/L 2 at 0.5 uA each: IC 1.0, gm/ID 17.4, VGS 0.62 V, for a low VDS,sat
 xmd1 bias bias vss vss sg13_hv_nmos w=4u l=2u ng=1
 xmd2 bias bias vss vss sg13_hv_nmos w=4u l=2u ng=1
 

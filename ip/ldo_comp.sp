@@ -8,7 +8,8 @@ xcc2 pg x cap_cmim w=57.7u l=57.7u
 * MRC, ten replica units in triode: about 22 kOhm at tt so that RC gm6 is near 1 + CL/CC = 6 at 10 uA load
 xmrc x rsink vout vout sg13_hv_pmos w=10u l=3u ng=10
 
-* replica diode at 0.5 uA, Vov about 0.39 V; MRC then saturates at 10 x 0.5 uA = 5 uA, above the 4 uA boosted tail
+* replica diode at 0.5 uA in strong inversion (IC 15, VSG 0.98 V, overdrive about 0.39 V)
+* MRC then saturates at 10 x 0.5 uA = 5 uA, above the 4 uA boosted tail
 xrep rsink rsink vout vout sg13_hv_pmos w=1u l=3u ng=1
 
 * bypass of MRC while boosted: below about 0.5 V of vout MRC is off and x would float, so CC

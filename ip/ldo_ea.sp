@@ -1,16 +1,17 @@
 * ldo_ea error amplifier first stage
 
 .subckt ldo_ea vin vss vref vfb pg tail
-* input pair, 1 uA a side near weak inversion (W/L 25, gm/ID about 24, gm1 about 24 uS)
+* input pair at 1 uA a side: IC 0.15, gm/ID 25, gm1 25 uS at tt (28.8 uS at ss), VGS 0.54 V
 xm1 d1 vfb tail vss sg13_hv_nmos w=50u l=2u ng=5
 xm2 d2 vref tail vss sg13_hv_nmos w=50u l=2u ng=5
 
 * cascodes with their gates on vin keep the pair drains below vin - 0.7 V, so that the pair sees
 * under 3.3 V from gate to drain in power-down, when vfb is at 0 V and the mirror side floats to vin
+* each at IC 0.36 and gm/ID 22.5 for 1 uA
 xmc1 mir vin d1 vss sg13_hv_nmos w=10u l=1u ng=1
 xmc2 pg vin d2 vss sg13_hv_nmos w=10u l=1u ng=1
 
-* mirror load on vin, W/L 1 in strong inversion so gm3 stays under half of gm1
+* mirror load on vin at IC 9.7 and gm/ID 6.9, so gm3 (6.9 uS) adds little offset beside gm1
 xm3 mir mir vin vin sg13_hv_pmos w=4u l=4u ng=1
 xm4 pg mir vin vin sg13_hv_pmos w=4u l=4u ng=1
 

@@ -1,7 +1,8 @@
 * ldo_pass pass device and power-down switches
 
 .subckt ldo_pass vin vss pg vout pgup_b pd
-* pass PMOS, 40 fingers of 10 um; VSG 0.55 V at 11.5 uA and 0.80 V at 500 uA at tt, gm6 about 270 uS at light load
+* pass PMOS, 40 fingers of 10 um: IC 0.11, gm/ID 23, gm6 267 uS, VSG 0.55 V at 11.5 uA (tt)
+* and IC 5.6, VSG 0.80 V at 500 uA
 xmp vout pg vin vin sg13_hv_pmos w=400u l=0.5u ng=40
 
 * pg pull-up for power-down, gate from the clamped shifter output

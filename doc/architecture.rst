@@ -1,0 +1,131 @@
+nitidrail architecture
+======================
+
+nitidrail is a capless 1.2 V LDO for an always-on sensor domain on IHP SG13G2. It takes 1.8 to 3.6 V
+at vin, delivers 10 to 500 uA into 50 pF of on-chip cap_cmim, and uses sg13_hv devices only. A 1.0 V
+reference, a 1 uA bias current and a 1 MHz clock come from outside. The quiescent target is 4.5 uA at
+the typical corner.
+
+The error amplifier is a two-stage Miller amplifier. Its first stage is an NMOS pair with a PMOS mirror
+on vin, and its second stage is the PMOS pass device. The Miller capacitor CC sits in series with a
+triode PMOS, MRC, whose gate comes from a diode-connected replica so that its resistance tracks 1/gm6.
+
+Ports
+-----
+
+======  =========  =============  =====================================================================
+Pin     Direction  Level          Function
+======  =========  =============  =====================================================================
+vin     supply     1.8 to 3.6 V   Input rail
+vss     ground     0 V            Substrate and ground
+vout    output     1.2 V          Regulated output with 50 pF on chip
+vref    input      1.0 V          Reference, drives an NMOS gate only
+ibias   input      1 uA           Bias current into the pin, released in power-down
+vddl    supply     1.08 to 1.32 V Logic supply of the sequencer and of the shifter's input side
+clk     input      vddl           1 MHz sequencer clock
+pd      input      vddl           Power-down, active high, asynchronous
+ready   output     vddl           High once the wake-up sequence has finished
+======  =========  =============  =====================================================================
+
+Blocks
+------
+
+Each block is one SPICE subcircuit in one file under ip/. The layout core, ldo_core, holds ldo_ea,
+ldo_comp and ldo_divider.
+
+=================  ==========================================================  ==========================
+Block              Contents                                                    Design values
+=================  ==========================================================  ==========================
+ldo_bias           NMOS diode for ibias, mirror legs for the tail and the       tail 2 uA (4 uA boosted),
+                   replica sink, a boost leg with a vddl-level series switch,   rsink 0.5 uA
+                   the ibias switch as two series NMOS (upper gate on vin,
+                   lower gate on en_hv), and a pull-down of the mirror gate
+                   line driven by gl_pd
+ldo_ea             NMOS pair 50/2 um, NMOS cascodes 10/1 um on both pair       gm1 about 25 uS at 1 uA a
+                   drains with their gates on vin, PMOS mirror 4/4 um on vin   side
+ldo_comp           CC as two 5 pF cap_cmim between pg and x, MRC (ten 1/3 um   CC 10 pF, RC about 22 kOhm
+                   units) between x and vout, replica 1/3 um from vout to      at tt, MRC limit 5 uA
+                   rsink, both in an n-well on vout, and an NMOS bypass of
+                   MRC from x to vout with its gate on boost
+ldo_divider        six rhigh units of about 200 kOhm (1 um wide), one above    vfb = 5/6 vout, 1 uA
+                   vfb and five below, and a dummy at each end
+ldo_pass           PMOS pass device 400/0.5 um in 40 fingers, PMOS pull-up     VSG 0.55 V at 11.5 uA,
+                   of pg driven by pgup_b, NMOS discharge of vout driven by pd  0.8 V at 500 uA (tt)
+ldo_shift          vddl inverter and an hv shifter that makes pgup_b, en_hv    no static current
+                   and gl_pd from pd
+ldo_cout           50 pF as eight 6.25 pF cap_cmim, schematic only
+ldo_sequencer      SystemVerilog, run in ngspice by d_cosim and Verilator      see wake-up
+=================  ==========================================================  ==========================
+
+ldo_core has two feedback pins. vfb_div is the divider tap and vfb the amplifier input, and the level
+above joins them. The loop bench breaks the loop between them.
+
+ldo_shift has these outputs.
+
+======  ======================================  =================================  ==============================
+Output  Drives                                  Power-down (pd high)               Enabled (pd low)
+======  ======================================  =================================  ==============================
+pgup_b  gate of the pg pull-up PMOS             low, never below vin - 2.5 V       vin
+en_hv   gate of the lower ibias switch          0 V                                vin
+gl_pd   gate of the mirror gate-line pull-down  vddl                               0 V, after en_hv has risen
+======  ======================================  =================================  ==============================
+
+With vddl and pd both at 0 V (vin rising before vddl at first power-on), the shifter settles in the
+power-down state, so the pg pull-up is on and ibias is open.
+
+Oxide voltages
+--------------
+
+Every gate oxide sees at most 3.3 V, as |VGS| and as |VGD|, at vin = 3.6 V. The one exception is the
+pass device in power-down, which has the whole input between gate and drain. The measures are:
+
+- Ground-side NMOS switches are driven at vddl level (pd, boost, gl_pd).
+- The shifter keeps its PMOS gates at or above vin - 2.5 V and cascodes its full-swing output.
+- The ibias switch is two NMOS in series. The upper one has its gate on vin, so in power-down the lower
+  one sees about vin - 0.7 V at its drain against 0 V at its gate.
+- The pair's drains sit behind NMOS cascodes with their gates on vin. In power-down vfb is at 0 V and the
+  mirror floats to vin, so without them the vfb device would see the whole input from gate to drain.
+
+Power-down and wake-up
+----------------------
+
+While pd is high, pg is pulled to vin, vout is discharged, ibias is opened and the mirror gate line is
+grounded. The divider then has no voltage across it. When pd falls, the ibias switch closes before the
+gate-line pull-down lets go.
+
+The sequencer is reset asynchronously by pd. In reset, boost is high and ready is low. A two-stage
+synchroniser releases the reset, a counter runs for 10 clock cycles, boost falls, and ready rises 2
+cycles later, 13 to 15 us after pd falls. Boost doubles the tail only.
+
+MRC conducts only once vout is above about |Vtp|, so early in wake-up node x would float and the pass
+gate would fall at the tail current into about 1 pF. The NMOS bypass ties x to vout while boost is high
+and vout is below about vddl - VTN, so the Miller loop limits the output slew to Itail/CC (0.4 V/us).
+Near 1.2 V its gate-source voltage is about zero and it opens by itself, so the boosted loop keeps its
+nulling resistor.
+
+Verification
+------------
+
+signoff/nitidrail.toml includes the locked limits (kind models, corners typical, slow and fast) and
+names the leaf blocks as cells. Each bench is a plain deck under benches/.
+
+===========  ===================================================================================
+Bench        What it does
+===========  ===================================================================================
+regulation   DC sweep of the load from 10 to 500 uA
+quiescent    10 uA load, vin current less the load at the end of a 200 us transient
+loop         AC, loop broken between vfb_div and vfb, iload and boost as parameters
+loadstep     10 to 500 uA and back with 5 us edges
+psrr         AC on vin, 100 uA load
+powerdown    whole circuit with the sequencer, pd high, end of a 20 us transient
+wakeup       whole circuit with the sequencer and the clock, pd falls at 5 us, 100 uA load
+vin_first    whole circuit, vin ramps to the corner's value in 10 us with vddl, pd and clk at 0 V
+comp_block   MRC resistance (AC into pg) and current limit (a fast fall of pg)
+ea_block     gm1, tail node and first-stage gain
+shift_block  levels, delays, order of en_hv and gl_pd, static current of the shifter
+===========  ===================================================================================
+
+Benches feed the bias from vin through a 1 uA source whose compliance ends 0.1 V below vin, and the clock
+and pd through 1 kOhm with 5 ns edges. Loads taper to zero below 0.3 V. Steady-state benches drive boost
+low through 1 kOhm. The powerdown, wakeup and vin_first benches write their node voltages, and
+benches/oxide_stress.py prints the largest |VGS| and |VGD| of every MOS in the circuit.

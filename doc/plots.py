@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+"""Datasheet plots from bench runs at the typical corner."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import oxide_stress  # noqa: E402
+
+CONFIG = "signoff/nitidrail.toml"
+RUNS = ROOT / "build" / "signoff" / "nitidrail" / "spec"
+OUT = ROOT / "doc" / "plots"
+
+
+def simulate(bench, *extra):
+    """Run one bench at the typical corner and return its run folder."""
+    print(f"plots: running {bench} {' '.join(extra)}", flush=True)
+    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "typical", *extra], cwd=ROOT, check=True,
+                   stdout=subprocess.DEVNULL)
+    folders = sorted((RUNS / bench).glob("typical*"), key=lambda path: path.stat().st_mtime)
+    if not folders:
+        raise SystemExit(f"plots: no run folder for {bench}")
+    return folders[-1]
+
+
+def columns(path, count):
+    """The value columns of an ngspice wrdata file, with the first x column."""
+    table = np.loadtxt(path)
+    if table.ndim != 2 or table.shape[1] != 2 * count:
+        raise SystemExit(f"plots: {path} has {table.shape} values, not {count} pairs")
+    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
+
+
+def wakeup():
+    folder = simulate("wakeup")
+    voltages = oxide_stress.read_raw(folder / "stress.raw")
+    time = voltages["time"] * 1e6
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(time, voltages["vout"], label="vout")
+    axis.plot(time, voltages["xdut.boost"], label="boost")
+    axis.plot(time, voltages["ready"], label="ready")
+    axis.plot(time, voltages["pd"], label="pd", linestyle=":")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.set_title("Wake-up, 100 uA load, typical corner (schematic)")
+    axis.legend(loc="right")
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "wakeup.png", dpi=90)
+
+
+def loop():
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    for load in ("10u", "500u"):
+        folder = simulate("loop", "--at", f"iload={load}")
+        frequency, (decibels, degrees) = columns(folder / "loop.txt", 2)
+        gain.semilogx(frequency, decibels, label=f"{load}A")
+        phase.semilogx(frequency, degrees, label=f"{load}A")
+    gain.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    gain.set_title("Loop gain broken at the divider, typical corner (schematic)")
+    gain.set_ylim(-60, 100)
+    for axis in (gain, phase):
+        axis.grid(True, alpha=0.3)
+        axis.legend()
+    figure.tight_layout()
+    figure.savefig(OUT / "loop.png", dpi=90)
+
+
+def loadstep():
+    folder = simulate("loadstep")
+    time, (vout, load) = columns(folder / "loadstep.txt", 2)
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(time * 1e6, vout * 1e3, label="vout")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("vout (mV)")
+    other = axis.twinx()
+    other.plot(time * 1e6, load * 1e6, color="gray", linestyle=":", label="load")
+    other.set_ylabel("load (uA)")
+    axis.set_title("Load step 10 to 500 uA, 5 us edges, typical corner (schematic)")
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "loadstep.png", dpi=90)
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    wakeup()
+    loop()
+    loadstep()
+    print(f"plots: written to {OUT}")
+
+
+if __name__ == "__main__":
+    main()
