@@ -13,7 +13,7 @@ rtail vin tail 100k
 
 * pass gate driven through an ammeter: AC for the resistance, a 0.9 V fall in 100 ns for the limit
 vpg pg 0 dc 2.4 ac 1 pwl(0 2.4 1u 2.4 1.1u 1.5 3u 1.5)
-xcomp pg vout rsink boost 0 ldo_comp
+xcomp pg vout rsink 0 vddl 0 ldo_comp
 
 .control
 set num_threads=1

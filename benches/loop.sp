@@ -7,10 +7,9 @@ vvin vin 0 {vdd}
 * load tapered to zero below 0.3 V
 bload vout 0 i = {iload}*min(1, max(v(vout), 0)/0.3)
 
-* inductor closes the loop at DC, the capacitor injects the test signal at the amplifier input
-lbreak vfb_div vfb 1e12
-cinject vfb inject 1
-vinject inject 0 dc 0 ac 1
+* test signal in series between the divider tap and the amplifier input, which keeps the divider's
+* loading in place and leaves the loop closed at DC
+vinject vfb vfb_div dc 0 ac 1
 xdut vin 0 vout vref ibias vddl pd boost vfb_div vfb nitidrail_analog
 
 .control

@@ -45,14 +45,14 @@ ldo_ea             NMOS pair 50/2 um, NMOS cascodes 10/1 um on both pair       g
                    drains with their gates on vin, PMOS mirror 4/4 um on vin   side
 ldo_comp           CC as two 5 pF cap_cmim between pg and x, MRC (ten 1/3 um   CC 10 pF, RC about 22 kOhm
                    units) between x and vout, replica 1/3 um from vout to      at tt, MRC limit 5 uA
-                   rsink, both in an n-well on vout, and an NMOS bypass of
-                   MRC from x to vout with its gate on boost
+                   rsink, both in an n-well on vout, and a transmission gate
+                   across MRC driven by boost_hv and boost_b
 ldo_divider        six rhigh units of about 200 kOhm (1 um wide), one above    vfb = 5/6 vout, 1 uA
                    vfb and five below, and a dummy at each end
 ldo_pass           PMOS pass device 400/0.5 um in 40 fingers, PMOS pull-up     VSG 0.55 V at 11.5 uA,
                    of pg driven by pgup_b, NMOS discharge of vout driven by pd  0.8 V at 500 uA (tt)
-ldo_shift          vddl inverter and an hv shifter that makes pgup_b, en_hv    no static current
-                   and gl_pd from pd
+ldo_shift          vddl inverters and hv shifters that make pgup_b, en_hv and   tens of nA while enabled
+                   gl_pd from pd, and boost_hv and boost_b from boost
 ldo_cout           50 pF as eight 6.25 pF cap_cmim, schematic only
 ldo_sequencer      SystemVerilog, run in ngspice by d_cosim and Verilator      see wake-up
 =================  ==========================================================  ==========================
@@ -70,8 +70,14 @@ en_hv   gate of the lower ibias switch          0 V                             
 gl_pd   gate of the mirror gate-line pull-down  vddl                               0 V, after en_hv has risen
 ======  ======================================  =================================  ==============================
 
-With vddl and pd both at 0 V (vin rising before vddl at first power-on), the shifter settles in the
-power-down state, so the pg pull-up is on and ibias is open.
+While boost is high, boost_hv is about min(vin, 2.2 V) and boost_b is 0 V. While boost is low, boost_hv
+is 0 V and boost_b is at vddl. The shifter's PMOS cascodes take their gate bias (bias_p, about
+vin - 2.1 V) from a stack of four PMOS diodes, fed while enabled by a sink leg of the bias mirror.
+
+With vddl and pd both at 0 V (vin rising before vddl at first power-on), the shifter settles with
+pgup_b low and en_hv low, so the pg pull-up is on and ibias is open. gl_pd and the vout discharge are
+off then, since vddl is absent. vddl must be up, with pd high, before pd falls: the sequencer has no
+power-on reset of its own.
 
 Oxide voltages
 --------------
@@ -97,11 +103,14 @@ The sequencer is reset asynchronously by pd. In reset, boost is high and ready i
 synchroniser releases the reset, a counter runs for 10 clock cycles, boost falls, and ready rises 2
 cycles later, 13 to 15 us after pd falls. Boost doubles the tail only.
 
-MRC conducts only once vout is above about |Vtp|, so early in wake-up node x would float and the pass
-gate would fall at the tail current into about 1 pF. The NMOS bypass ties x to vout while boost is high
-and vout is below about vddl - VTN, so the Miller loop limits the output slew to Itail/CC (0.4 V/us).
-Near 1.2 V its gate-source voltage is about zero and it opens by itself, so the boosted loop keeps its
-nulling resistor.
+MRC carries the Miller current only once vout is near its final value, because its gate is the
+replica's and the replica needs about 1 V of vout before it conducts its 0.5 uA. Early in wake-up node
+x would therefore float, the pass gate would fall at the tail current into about 1 pF, and vout would
+overshoot. While boost is high a transmission gate ties x to vout: an NMOS whose gate (boost_hv) is
+clamped at about min(vin, 2.2 V) covers low vout, and a PMOS whose gate (boost_b) is at 0 V covers
+vout above |Vtp|. CC then loads the pass gate through vout from the start, and the Miller loop limits
+the output slew to Itail/CC (0.4 V/us). The boosted loop runs without its nulling resistor, at about
+50 degrees of phase margin at 10 uA, and gets it back when boost falls.
 
 Verification
 ------------

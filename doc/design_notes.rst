@@ -59,3 +59,22 @@ Bit-order test could not tell which pattern failed
 The first bit-order deck stopped at the first failed measure, so a swapped wrapper failed without
 showing which check caught it. Each figure is now checked on its own, and ngspice errors are a separate
 test.
+
+PSRR at 100 kHz out of reach
+----------------------------
+
+The stretch row psrr_100k asks for 25 dB at 100 kHz with 100 uA of load. The schematic gives 11.2 dB
+at typical (psrr, first cut), 11.2 dB again with the cascoded pair, and 11.2 dB with a 2 pF cap_cmim
+from pg to vin (scratch run, typical). Rejection at 100 kHz is about the loop gain there, and the loop
+crosses over at 280 to 420 kHz, so 25 dB needs a crossover near 1.8 MHz. That is above the output pole
+(about 0.9 MHz at 10 uA) and needs about 4.5 times gm1, which the 10 uA quiescent limit does not allow.
+Coupling the pass gate to vin strongly enough to hold VSG constant takes about ten times CC (100 pF).
+The row stays unmet at its best figure, 11.2 dB.
+
+Operating point with the shifter
+--------------------------------
+
+With the first shifter the regulator's DC operating point did not converge at the slow corner with vin
+at 3.6 V, and ngspice's transient fallback left vout at 1.73 V at the start of the regulation sweep
+(43.9 % error, regulation, slow, vdd=3.6). The shifter's cascode bias runs at pA at -20 C. A 30 nA sink
+from the bias mirror (enabled only) and itl1=1000 made the operating point converge.

@@ -26,8 +26,9 @@ xmbsw bsrc boost vss vss sg13_hv_nmos w=8u l=0.5u ng=1
 * replica sink, one unit for 0.5 uA
 xmr1 rsink bias vss vss sg13_hv_nmos w=4u l=2u ng=1
 
-* gate-line pull-down for power-down
-xmpd bias gl_pd vss vss sg13_hv_nmos w=1u l=1u ng=1
+* gate-line pull-down for power-down, half strength so that the pin current keeps the switch node up
+* for the few ns between gl_pd rising and en_hv falling on entry into power-down
+xmpd bias gl_pd vss vss sg13_hv_nmos w=1u l=2u ng=1
 
 * wire loads
 xwire_ca ca vss cparasitic c=3f

@@ -1,6 +1,6 @@
 * ldo_comp Miller compensation with triode nulling MOS
 
-.subckt ldo_comp pg vout rsink boost vss
+.subckt ldo_comp pg vout rsink boost_hv boost_b vss
 * CC of 10 pF as two 5 pF MIM plates, under the 5625 um2 limit of one device
 xcc1 pg x cap_cmim w=57.7u l=57.7u
 xcc2 pg x cap_cmim w=57.7u l=57.7u
@@ -12,9 +12,14 @@ xmrc x rsink vout vout sg13_hv_pmos w=10u l=3u ng=10
 * MRC then saturates at 10 x 0.5 uA = 5 uA, above the 4 uA boosted tail
 xrep rsink rsink vout vout sg13_hv_pmos w=1u l=3u ng=1
 
-* bypass of MRC while boosted: below about 0.5 V of vout MRC is off and x would float, so CC
-* is tied to vout here and the Miller loop limits the output slew; the switch opens itself near 1.2 V
-xmbyp x boost vout vss sg13_hv_nmos w=1u l=1u ng=1
+* MRC bypass while boosted
+* MRC conducts only once vout is above about 1.0 V (ss), so x would float below it. The
+* transmission gate ties CC to vout over the whole wake-up, and the Miller loop limits the slew.
+* 4u/0.5u, gate at boost_hv (about 2.2 V), conducts from vout = 0 V until its body-raised threshold
+xmbyp x boost_hv vout vss sg13_hv_nmos w=4u l=0.5u ng=1
+* 4u/0.5u, gate at 0 V, takes over from vout = |Vtp| and stays on at 1.2 V. A wider device
+* ties x to vout while vin ramps before vddl, and vout then rises with the pass gate held low.
+xmbypp x boost_b vout vout sg13_hv_pmos w=4u l=0.5u ng=1
 
 * wire loads
 xwire_x x vss cparasitic c=10f

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut, each time by reviewers who had no part in
+it and read only the specification and the plan. They worked concrete cases at the worst corner and
+reported faults that they could show. The table keeps each finding, what was done about it, and the
+test or run that covers it. Rows are the project's [[spec]] rows in signoff/nitidrail.toml unless they
+name a locked row.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Gate oxides above the 3.3 V rating at vin = 3.6 V (shifter outputs swinging 0 to vin onto NMOS
+       switches, the pg pull-up and the shifter's own PMOS)
+     - serious
+     - Ground-side NMOS switches are driven at vddl level, the shifter clamps its PMOS gates at
+       vin - 2.5 V or above, and its full-swing output is cascoded. The pass device's 3.6 V from gate to
+       drain in power-down is the specification's own condition and is printed apart.
+     - rows wakeup_oxide_vgs, wakeup_oxide_vgd, powerdown_oxide_vgs, powerdown_oxide_vgd,
+       vin_first_oxide_vgs, vin_first_oxide_vgd (every MOS, from benches/oxide_stress.py)
+   * - Boost by four left the boosted loop near 45 degrees at 10 uA
+     - serious
+     - Boost doubles the tail only.
+     - row phase_margin_boost (loop bench with boost high at 10 and 100 uA)
+   * - A weak-inversion MRC cannot carry the tail current, and MRC is off early in wake-up, so vout
+       overshoots
+     - serious
+     - MRC and its replica run in strong inversion (overdrive about 0.39 V, see the design notes), which
+       gives a 5 uA limit above the 4 uA boosted tail. The wake-up peak is printed and held to 1.32 V.
+     - rows comp_current_limit and wakeup_peak
+   * - MRC's n-well on vin raised its threshold and RC eightfold across the input range
+     - minor
+     - One n-well on vout for MRC and the replica.
+     - comp_block at vin 1.8 and 3.6 V (row comp_current_limit, rc_kohm printed)
+   * - gm1 was optimistic, and the tail node fell to 0.17 V at the slow, cold corner
+     - minor
+     - Pair of W/L 25 (50/2 um).
+     - row ea_tail_headroom (ea_block prints gm1_us and tail_v)
+   * - The output error budget understated the divider and compared offsets at the wrong node
+     - minor
+     - rhigh units 1 um wide, about 200 kOhm each.
+     - locked row vout_accuracy_mismatch
+   * - A single 10 pF cap_cmim breaks MIM.g
+     - minor
+     - CC as two 5 pF devices and the 50 pF load as eight 6.25 pF devices.
+     - DRC of the drawn ldo_core, not built yet (listed in signoff/pending)
+   * - The powerdown bench drove boost low, which never happens in power-down
+     - minor
+     - The powerdown bench runs the whole circuit with the sequencer.
+     - locked row pd_current
+   * - The ibias switch sat at threshold at 1.8 V and dumped the pin's charge on release
+     - minor
+     - Switch W/L of 10, and the gate-line pull-down is released only after en_hv has risen.
+     - wakeup prints ibias_pin_v at every corner, shift_block prints the order of en_hv and gl_pd
+   * - The ideal 100 uA sink pulled vout below ground at the start of wake-up
+     - minor
+     - Every load tapers to zero below 0.3 V.
+     - every bench with a load
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - vin rises to 3.6 V before vddl at first power-on. With pd and vddl at 0 V the shifter state is
+       undefined, and if it settles enabled the pass device turns on with nothing controlling it
+     - serious
+     - The shifter settles in the power-down state whenever both its inputs are low, so the pg pull-up
+       is on and ibias is open. gl_pd and the vout discharge are off, since vddl is absent.
+     - row vin_first_off (vin ramps in 10 us with vddl, pd and clk at 0 V)
+   * - The ibias switch and the shifter's full-swing output see 3.5 to 3.6 V from gate to drain in
+       power-down, and the benches printed only gate-source voltages
+     - serious
+     - The ibias switch is two NMOS in series with the upper gate on vin. The shifter's full-swing output
+       is cascoded. benches/oxide_stress.py prints the largest |VGS| and |VGD| of every MOS.
+     - the six oxide rows above and shift_block
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Early in wake-up at the slow corner the NMOS bypass of MRC stops conducting near vout = 0.3 V,
+       while MRC carries the Miller current only above about 1.0 V, so CC hangs from a fixed node, the
+       pass gate slams and vout peaks at 1.465 V
+     - serious
+     - The bypass becomes a transmission gate while boost is high: an NMOS whose gate is clamped at
+       about min(vin, 2.2 V) and a PMOS whose gate is at 0 V. The boosted loop then runs without the
+       nulling resistor, at about 50 degrees at 10 uA.
+     - rows wakeup_peak and phase_margin_boost
+   * - Nothing resets the sequencer at first power-on if vddl rises while pd stays low, so ready can be
+       high while vout is 0 V
+     - serious
+     - Not fixed in this cut. The port table requires pd high while vddl ramps. A power-on reset from
+       the vin domain is listed as open.
+     - signoff/pending (power_on_reset)
+   * - With vddl at 0 V the shifter cannot hold gl_pd at vddl, and the vout discharge is off, so the
+       plan's table could not be met with both inputs low
+     - minor
+     - The plan now states the state with both inputs low: pgup_b low (pg pull-up on) and en_hv low,
+       while gl_pd and the discharge are off. A 54 fF capacitor on en_hv and 13.5 fF from the latch to
+       vin set the power-up state. Ramps of 1, 10 and 100 us were run on the shifter alone; 1 ms was
+       not run.
+     - row vin_first_off and the vin_first oxide rows (10 us ramp)
+   * - PSRR at 100 kHz is 10 to 12 dB against the 25 dB stretch goal, since the loop crosses over at
+       280 to 420 kHz
+     - minor
+     - Left unmet: reaching it needs about 4.5 times gm1 or a pass-gate coupling to vin of about ten
+       times CC, both outside the quiescent budget or the area (see the design notes).
+     - stretch row psrr_100k, printed at every corner

@@ -1,6 +1,6 @@
 # gm/ID tables
 
-The tables in `build/gmid/` describe sg13_hv_nmos and sg13_hv_pmos at W = 10 um, ng = 1, with the bulk tied to the source and |VDS| = 0.6 V. Each device is swept in VGS from 0 to 3.3 V (negative for the PMOS) in 5 mV steps at L = 0.5, 0.6, 1, 2, 4 and 8 um and at three corners.
+The tables in `build/gmid/` describe sg13_hv_nmos and sg13_hv_pmos at W = 10 um, ng = 1, with the bulk tied to the source and |VDS| = 0.6 V. Each device is swept in VGS from 0 to 3.3 V (negative for the PMOS) in 5 mV steps at L = 0.5, 0.6, 1, 2, 3, 4 and 8 um and at three corners.
 
 | Corner | Models | Temperature |
 |--------|--------|-------------|
