@@ -35,8 +35,8 @@ signoff: all
 test: seq
 	$(PYTHON) -m pytest -q tests
 
-# Datasheet plots from one run of each bench at the typical corner
-plots: seq
+# Datasheet plots from the typical-corner runs of the last make signoff
+plots:
 	$(PYTHON) doc/plots.py
 
 clean:

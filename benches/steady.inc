@@ -9,4 +9,3 @@ rpd pd_src pd 1k
 vboost boost_src 0 dc {boost*vddl}
 rboost boost_src boost 1k
 xwire_boost boost 0 cparasitic c=10f
-

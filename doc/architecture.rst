@@ -51,8 +51,9 @@ ldo_divider        six rhigh units of about 200 kOhm (1 um wide), one above    v
                    vfb and five below, and a dummy at each end
 ldo_pass           PMOS pass device 400/0.5 um in 40 fingers, PMOS pull-up     VSG 0.55 V at 11.5 uA,
                    of pg driven by pgup_b, NMOS discharge of vout driven by pd  0.8 V at 500 uA (tt)
-ldo_shift          vddl inverters and hv shifters that make pgup_b, en_hv and   tens of nA while enabled
-                   gl_pd from pd, and boost_hv and boost_b from boost
+ldo_shift          vddl inverters, a cascoded hv latch and drivers that make    a few nA from vin, 0.7 uA
+                   pgup_b, en_hv and gl_pd from pd, and boost_hv and boost_b   more while boost is high
+                   from boost
 ldo_cout           50 pF as eight 6.25 pF cap_cmim, schematic only
 ldo_sequencer      SystemVerilog, run in ngspice by d_cosim and Verilator      see wake-up
 =================  ==========================================================  ==========================
@@ -70,9 +71,12 @@ en_hv   gate of the lower ibias switch          0 V                             
 gl_pd   gate of the mirror gate-line pull-down  vddl                               0 V, after en_hv has risen
 ======  ======================================  =================================  ==============================
 
-While boost is high, boost_hv is about min(vin, 2.2 V) and boost_b is 0 V. While boost is low, boost_hv
-is 0 V and boost_b is at vddl. The shifter's PMOS cascodes take their gate bias (bias_p, about
-vin - 2.1 V) from a stack of four PMOS diodes, fed while enabled by a sink leg of the bias mirror.
+While boost is high and pd low, boost_hv is held by three NMOS diodes at about min(vin, 2.1 to 2.4 V),
+and boost_b is 0 V. While boost is low, or in power-down, boost_hv is 0 V and boost_b is at vddl. The
+shifter's PMOS cascodes take their gate bias (bias_p, about vin - 2.1 V) from a stack of four PMOS
+diodes and a vddl-fed sink of a few nA. Its NMOS cascodes take their gate (casc_gate) from vddl, or
+from bias_p while vddl is missing, so that vin arriving first does not put the whole input across
+them.
 
 With vddl and pd both at 0 V (vin rising before vddl at first power-on), the shifter settles with
 pgup_b low and en_hv low, so the pg pull-up is on and ibias is open. gl_pd and the vout discharge are
@@ -106,9 +110,9 @@ cycles later, 13 to 15 us after pd falls. Boost doubles the tail only.
 MRC carries the Miller current only once vout is near its final value, because its gate is the
 replica's and the replica needs about 1 V of vout before it conducts its 0.5 uA. Early in wake-up node
 x would therefore float, the pass gate would fall at the tail current into about 1 pF, and vout would
-overshoot. While boost is high a transmission gate ties x to vout: an NMOS whose gate (boost_hv) is
-clamped at about min(vin, 2.2 V) covers low vout, and a PMOS whose gate (boost_b) is at 0 V covers
-vout above |Vtp|. CC then loads the pass gate through vout from the start, and the Miller loop limits
+overshoot. While boost is high a transmission gate of two 4/0.5 um devices ties x to vout: an NMOS
+whose gate (boost_hv) is clamped at about min(vin, 2.2 V) covers low vout, and a PMOS whose gate
+(boost_b) is at 0 V covers vout above |Vtp|. CC then loads the pass gate through vout from the start, and the Miller loop limits
 the output slew to Itail/CC (0.4 V/us). The boosted loop runs without its nulling resistor, at about
 50 degrees of phase margin at 10 uA, and gets it back when boost falls.
 
@@ -123,7 +127,7 @@ Bench        What it does
 ===========  ===================================================================================
 regulation   DC sweep of the load from 10 to 500 uA
 quiescent    10 uA load, vin current less the load at the end of a 200 us transient
-loop         AC, loop broken between vfb_div and vfb, iload and boost as parameters
+loop         AC, a test source in series between vfb_div and vfb, iload and boost as parameters
 loadstep     10 to 500 uA and back with 5 us edges
 psrr         AC on vin, 100 uA load
 powerdown    whole circuit with the sequencer, pd high, end of a 20 us transient
@@ -135,6 +139,7 @@ shift_block  levels, delays, order of en_hv and gl_pd, static current of the shi
 ===========  ===================================================================================
 
 Benches feed the bias from vin through a 1 uA source whose compliance ends 0.1 V below vin, and the clock
-and pd through 1 kOhm with 5 ns edges. Loads taper to zero below 0.3 V. Steady-state benches drive boost
+and pd through 1 kOhm with 5 ns edges. Every run uses ngspice's itl1=1000, and a transient fallback of
+the operating point runs for 300 us (optran), long enough for the regulator to settle. Loads taper to zero below 0.3 V. Steady-state benches drive boost
 low through 1 kOhm. The powerdown, wakeup and vin_first benches write their node voltages, and
 benches/oxide_stress.py prints the largest |VGS| and |VGD| of every MOS in the circuit.

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Datasheet plots from bench runs at the typical corner."""
+"""Datasheet plots from the typical-corner runs of the last whole sign-off run."""
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,20 +14,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import oxide_stress  # noqa: E402
 
-CONFIG = "signoff/nitidrail.toml"
 RUNS = ROOT / "build" / "signoff" / "nitidrail" / "spec"
 OUT = ROOT / "doc" / "plots"
 
 
-def simulate(bench, *extra):
-    """Run one bench at the typical corner and return its run folder."""
-    print(f"plots: running {bench} {' '.join(extra)}", flush=True)
-    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "typical", *extra], cwd=ROOT, check=True,
-                   stdout=subprocess.DEVNULL)
-    folders = sorted((RUNS / bench).glob("typical*"), key=lambda path: path.stat().st_mtime)
-    if not folders:
-        raise SystemExit(f"plots: no run folder for {bench}")
-    return folders[-1]
+def run_folder(bench, point):
+    """The folder of one run of the last whole sign-off run."""
+    folder = RUNS / bench / point
+    if not (folder / "run.log").is_file():
+        raise SystemExit(f"plots: no run {bench}/{point}; run make signoff first")
+    print(f"plots: reading {bench}/{point}", flush=True)
+    return folder
 
 
 def columns(path, count):
@@ -40,7 +36,7 @@ def columns(path, count):
 
 
 def wakeup():
-    folder = simulate("wakeup")
+    folder = run_folder("wakeup", "typical")
     voltages = oxide_stress.read_raw(folder / "stress.raw")
     time = voltages["time"] * 1e6
     figure, axis = plt.subplots(figsize=(6, 3.2))
@@ -60,7 +56,7 @@ def wakeup():
 def loop():
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
     for load in ("10u", "500u"):
-        folder = simulate("loop", "--at", f"iload={load}")
+        folder = run_folder("loop", f"typical_iload_{load}")
         frequency, (decibels, degrees) = columns(folder / "loop.txt", 2)
         gain.semilogx(frequency, decibels, label=f"{load}A")
         phase.semilogx(frequency, degrees, label=f"{load}A")
@@ -77,7 +73,7 @@ def loop():
 
 
 def loadstep():
-    folder = simulate("loadstep")
+    folder = run_folder("loadstep", "typical")
     time, (vout, load) = columns(folder / "loadstep.txt", 2)
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.plot(time * 1e6, vout * 1e3, label="vout")
