@@ -27,13 +27,15 @@ meas ac ugf when gain=0 fall=1
 meas ac phase_ugf find phase at=ugf
 let pm = 180 + phase_ugf
 
-* gain margin where the phase first reaches -180 degrees above the crossover, else the gain at the top of the sweep
+* gain margin where the phase first reaches -180 degrees above the crossover, interpolated between
+* sweep points, else the attenuation at the top of the sweep
 let margin = -gain[length(gain)-1]
 let k = 0
 while k < length(phase)
-  if frequency[k] > ugf
+  if real(frequency[k]) > ugf
     if phase[k] <= -180
-      let margin = -gain[k]
+      let share = (-180 - phase[k-1])/(phase[k] - phase[k-1])
+      let margin = -(gain[k-1] + share*(gain[k] - gain[k-1]))
       break
     end
   end

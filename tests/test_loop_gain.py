@@ -16,21 +16,35 @@ MEASURE = ROOT / "benches" / "loop_gain.inc"
 GAIN = 1000.0
 
 
-def known_loop(frequency, load):
-    """The loop gain of the case circuit: 60 dB, a pole at 1 kHz, and the 100 kOhm source into the input load."""
+def known_loop(frequency, load, third=None):
+    """The loop gain of the case circuit: 60 dB, a pole at 1 kHz, the 100 kOhm source into the input load,
+    and a buffered third pole where one is given."""
     value = GAIN * np.ones_like(frequency, dtype=complex)
-    for pole in (1e3, 1 / (2 * math.pi * 100e3 * load)):
-        value /= 1 + 1j * frequency / pole
+    for pole in (1e3, 1 / (2 * math.pi * 100e3 * load), third):
+        if pole:
+            value /= 1 + 1j * frequency / pole
     return value
 
 
-def expected(load):
-    """Crossover, phase margin and the attenuation at 1 GHz of the known loop."""
-    frequency = np.logspace(1, 9, 200001)
-    crossing = np.argmax(np.abs(known_loop(frequency, load)) < 1)
-    ugf = frequency[crossing]
-    margin = 180 + math.degrees(np.angle(known_loop(np.array([ugf]), load)[0]))
-    return ugf, margin, -20 * math.log10(abs(known_loop(np.array([1e9]), load)[0]))
+def expected(load, third=None):
+    """Crossover, phase margin and gain margin of the known loop; the gain margin is the attenuation
+    at 1 GHz where the phase never reaches -180 degrees."""
+    frequency = np.logspace(1, 9, 400001)
+    loop = known_loop(frequency, load, third)
+    ugf = frequency[np.argmax(np.abs(loop) < 1)]
+    margin = 180 + math.degrees(np.angle(known_loop(np.array([ugf]), load, third)[0]))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    below = np.nonzero((phase <= -180) & (frequency > ugf))[0]
+    at = below[0] if len(below) else -1
+    return ugf, margin, -20 * math.log10(abs(loop[at]))
+
+
+THIRD_POLE = """* buffered third pole at 1 MHz
+ethird buffered 0 out 0 1
+rthird buffered pole 1k
+cthird pole 0 159.155p
+efollow follow 0 pole 0 1
+rsource follow vfb_div 100k"""
 
 
 def simulate(tmp_path, text):
@@ -44,12 +58,16 @@ def simulate(tmp_path, text):
     return done, figures
 
 
-@pytest.mark.parametrize("load", [1e-12, 0.1e-12])
-def test_known_loop(tmp_path, load):
-    # 1 pF puts the second pole at 1.59 MHz and leaves about 25 degrees less margin than 0.1 pF does
-    done, figures = simulate(tmp_path, CASE.read_text().replace("cinput vfb 0 1p", f"cinput vfb 0 {load}"))
+@pytest.mark.parametrize("load, third", [(1e-12, None), (0.1e-12, None), (1e-12, 1e6)])
+def test_known_loop(tmp_path, load, third):
+    # 1 pF puts the second pole at 1.59 MHz and leaves about 25 degrees less margin than 0.1 pF does;
+    # the third pole takes the phase through -180 degrees at about 1.9 MHz
+    text = CASE.read_text().replace("cinput vfb 0 1p", f"cinput vfb 0 {load}")
+    if third:
+        text = text.replace("rsource out vfb_div 100k", THIRD_POLE)
+    done, figures = simulate(tmp_path, text)
     assert done.returncode == 0, done.stdout[-2000:]
-    ugf, margin, attenuation = expected(load)
+    ugf, margin, attenuation = expected(load, third)
     assert figures["ugf_hz"] == pytest.approx(ugf, rel=0.02)
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
     assert figures["gain_margin_db"] == pytest.approx(attenuation, abs=0.5)
