@@ -76,5 +76,85 @@ Operating point with the shifter
 
 With the first shifter the regulator's DC operating point did not converge at the slow corner with vin
 at 3.6 V, and ngspice's transient fallback left vout at 1.73 V at the start of the regulation sweep
-(43.9 % error, regulation, slow, vdd=3.6). The shifter's cascode bias runs at pA at -20 C. A 30 nA sink
-from the bias mirror (enabled only) and itl1=1000 made the operating point converge.
+(43.9 % error, regulation, slow, vdd=3.6). Several changes were needed, each shown by a whole sign-off
+run:
+
+- itl1=1000 let Newton converge at typical with vin at 3.6 V.
+- While ngspice stepped gmin, pd_b and the NMOS cascode gate of the shifter sagged, the latch settled
+  in power-down and could not flip back. A stiffer pd inverter and cascode-gate driver and 8/0.5 um
+  PMOS cascodes fixed the slow corner.
+- MIM capacitors with their PLUS pin (the kit's 55 mOhm series resistor) on high-impedance shifter
+  nodes kept the operating point from converging. Every shifter MIM now has PLUS on vin or vss.
+- A sink of 8 to 38 nA from the bias mirror into the shifter's cascode bias closed a loop through en_hv,
+  the ibias switch and the mirror, and the slow-corner runs then failed one after another as sizes
+  changed. It was taken out.
+- .nodeset lines on the shifter's nodes helped single runs and broke others, so they were dropped.
+- The loop bench broke the loop with a 1 TH inductor, which makes ngspice's transient fallback
+  meaningless (vfb stays at 0 V). The loop is now broken by a 0 V source in series with a current
+  source at the amplifier input, closed at DC, and Newton converges at every corner.
+- A transient fallback, where it still happens, now runs 300 us (optran) instead of 10 us, so that the
+  regulator settles. In the last whole run it happened in two of the 40 mismatch samples of the
+  regulation bench (typical, vdd=1.8, samples 8 and 18), whose errors lie among the others.
+
+Loop gain measurement
+---------------------
+
+The voltage-injection probe alone read up to +15 dB of loop gain above 10 MHz, because the amplifier's
+input capacitance is not small against the divider's 167 kOhm there. Tian's method (a voltage run and a
+current run) now gives the loop gain with the loading in place. It reads 3 degrees less phase margin at
+10 uA than the inductor break did. Its test against a known three-pole loop showed that the gain margin
+loop never fired, because ngspice's AC frequency vector is complex and the comparison with the crossover
+frequency failed. The comparison now takes the real part, and the gain margin is interpolated between
+sweep points (it read 1 dB high at 40 points a decade).
+
+Gate-line pull-down on entry into power-down
+--------------------------------------------
+
+gl_pd rises about 2 ns after pd, but en_hv falls only after 8 ns at the fast corner, so the 1/1 um
+gate-line pull-down dragged the ibias switch node down while the switch was still closed, and the upper
+switch saw 3.296 V from gate to source (shift_block, fast). A 0.5/4 um pull-down brought this to 3.18 V
+but broke the operating point at the slow corner again. At 1/2 um it is 3.23 V, under the 3.3 V rating
+with little margin (row shift_oxide_vgs).
+
+Transmission-gate bypass
+------------------------
+
+The NMOS bypass gated at vddl left x floating between vout = 0.3 V and 1.0 V at the slow corner (wake-up
+peak 1.47 V). A transmission gate now ties x to vout while boost is high: an NMOS 4/0.5 um whose gate is
+boost_hv, clamped by three NMOS diodes at 2.1 to 2.4 V (1.8 V at vin 1.8 V), and a PMOS 4/0.5 um whose
+gate is boost_b. The peak is 1.2004 to 1.2009 V at the three corners. The first boost_hv leg drew 5.4 uA
+and let boost_hv reach 3.39 V at fast; a 0.5/20 um cascode leg (0.74 uA at typical) and 2/1 um clamp
+diodes fixed it. In the vin-first case the PMOS, with its gate at 0 V while vddl was missing, tied x to
+vout and CC held pg down, so vout reached 0.145 V at fast; 54 fF from vin to boost_b lifts its gate, and
+vout now stays at 0.058 V. The cost is the boosted loop without its nulling resistor: 46.3 degrees at
+10 uA (typical), against the 45 degrees that the row phase_margin_boost asks.
+
+First power-on oxide in the shifter
+-----------------------------------
+
+With vin first and vddl at 0 V, the shifter's NMOS cascodes (gates on vddl) saw 3.6 V from gate to drain
+at the fast corner. Their gate is now casc_gate, which is vddl while vddl is up and follows the cascode
+bias while vddl is missing. The vin_first figure is 3.06 V.
+
+Level shifter first cut
+-----------------------
+
+These were met while the shifter was built alone (its own decks at the three corners and the vin-first
+ramp).
+
+- A cascode gate at a fixed or vddl-derived level could not keep pgup_b at or below 0.8 V at vin 1.8 V
+  and at or above 1.1 V at 3.6 V. Four diode-connected PMOS below vin give a level that does both.
+- The first stack diode had its well on its drain, which forward-biased the junction. Each well is now
+  tied to its own source.
+- pgup_b creeps down towards the cascode bias through the cascode's subthreshold current, so the stack
+  has four diodes rather than five, and the bench reads the settled level.
+- With en_hv taken from a latch node, enabling took about 200 ns at typical and en_hv followed pgup_b
+  while vin ramped. en_hv has a cascoded driver of its own.
+- In the vin-first ramp, en_hv rode up to 1.3 V through the ibias switch's drain capacitance before the
+  default path engaged. 54 fF on en_hv and 13.5 fF from the latch to vin hold it below 0.2 V and make the
+  latch power up in power-down.
+- 1/1 um hold devices lost the write at the slow corner with vin at 1.8 V (enabling took 1.45 us);
+  1/2 um hold devices fixed it.
+- A follower driven straight from en_hv released gl_pd only 0.25 ns after en_hv crossed vin/2 at the
+  fast corner. A threshold PMOS gated on the cascode bias now comes first, so gl_pd falls only once
+  en_hv is near 3 V.
