@@ -10,7 +10,7 @@ bload vout 0 i = {iload}*min(1, max(v(vout), 0)/0.3)
 * probe between the divider tap and the amplifier input, closed at DC
 vinject vfb vfb_div dc 0 ac 0
 iinject 0 vfb dc 0 ac 0
-xdut vin 0 vout vref ibias vddl pd boost vfb_div vfb nitidrail_analog
+xdut vin 0 vout vref ibias vddl pd boost vfb_div vfb gl_pd nitidrail_analog
 
 .include loop_gain.inc
 .end

@@ -5,7 +5,7 @@ vvin vin 0 dc {vdd} ac 1
 
 * 100 uA load, tapered to zero below 0.3 V
 bload vout 0 i = 100u*min(1, max(v(vout), 0)/0.3)
-xdut vin 0 vout vref ibias vddl pd boost vfb vfb nitidrail_analog
+xdut vin 0 vout vref ibias vddl pd boost vfb vfb gl_pd nitidrail_analog
 
 .control
 set num_threads=1

@@ -71,17 +71,18 @@ en_hv   gate of the lower ibias switch          0 V                             
 gl_pd   gate of the mirror gate-line pull-down  vddl                               0 V, after en_hv has risen
 ======  ======================================  =================================  ==============================
 
-While boost is high and pd low, boost_hv is held by three NMOS diodes at about min(vin, 2.1 to 2.4 V),
+While boost is high and pd low, boost_hv is held by three NMOS diodes at about min(vin, 2.1 to 2.6 V),
 and boost_b is 0 V. While boost is low, or in power-down, boost_hv is 0 V and boost_b is at vddl. The
-shifter's PMOS cascodes take their gate bias (bias_p, about vin - 2.1 V) from a stack of four PMOS
-diodes and a vddl-fed sink of a few nA. Its NMOS cascodes take their gate (casc_gate) from vddl, or
+shifter's PMOS cascodes take their gate bias (bias_p, vin - 2.1 V to vin - 2.9 V over the corners) from
+a stack of four PMOS diodes and a vddl-fed sink of a few nA. Its NMOS cascodes take their gate (casc_gate) from vddl, or
 from bias_p while vddl is missing, so that vin arriving first does not put the whole input across
 them.
 
 With vddl and pd both at 0 V (vin rising before vddl at first power-on), the shifter settles with
 pgup_b low and en_hv low, so the pg pull-up is on and ibias is open. gl_pd and the vout discharge are
-off then, since vddl is absent. vddl must be up, with pd high, before pd falls: the sequencer has no
-power-on reset of its own.
+off then, since vddl is absent. If vddl is lost while enabled, the shifter falls back to power-down
+within about 1 us at vin of 3 V or more, and later or not at all at lower vin. The sequencer has no
+power-on reset of its own in the vddl domain, so vddl must be up, with pd high, before pd falls.
 
 Oxide voltages
 --------------
@@ -103,18 +104,21 @@ While pd is high, pg is pulled to vin, vout is discharged, ibias is opened and t
 grounded. The divider then has no voltage across it. When pd falls, the ibias switch closes before the
 gate-line pull-down lets go.
 
-The sequencer is reset asynchronously by pd. In reset, boost is high and ready is low. A two-stage
+The sequencer is reset asynchronously by gl_pd, which is high in power-down and falls only once the
+shifter has enabled the bias, so a first power-on in which the shifter starts in power-down also resets
+it. In reset, boost is high and ready is low. A two-stage
 synchroniser releases the reset, a counter runs for 10 clock cycles, boost falls, and ready rises 2
 cycles later, 13 to 15 us after pd falls. Boost doubles the tail only.
 
 MRC carries the Miller current only once vout is near its final value, because its gate is the
 replica's and the replica needs about 1 V of vout before it conducts its 0.5 uA. Early in wake-up node
 x would therefore float, the pass gate would fall at the tail current into about 1 pF, and vout would
-overshoot. While boost is high a transmission gate of two 4/0.5 um devices ties x to vout: an NMOS
-whose gate (boost_hv) is clamped at about min(vin, 2.2 V) covers low vout, and a PMOS whose gate
-(boost_b) is at 0 V covers vout above |Vtp|. CC then loads the pass gate through vout from the start, and the Miller loop limits
-the output slew to Itail/CC (0.4 V/us). The boosted loop runs without its nulling resistor, at about
-50 degrees of phase margin at 10 uA, and gets it back when boost falls.
+overshoot. While boost is high a transmission gate of two 4/0.5 um devices, in series with about
+20 kOhm of rhigh, ties x to vout: an NMOS whose gate (boost_hv) is clamped at about min(vin, 2.2 V)
+covers low vout, and a PMOS whose gate (boost_b) is at 0 V covers vout above |Vtp|. CC then loads the
+pass gate through vout from the start, and the Miller loop limits the output slew to Itail/CC
+(0.4 V/us). With MRC and the gate path in parallel, the boosted loop keeps about 10 kOhm of nulling
+resistance and 60 degrees or more of phase margin at 10 uA.
 
 Verification
 ------------
@@ -127,12 +131,13 @@ Bench        What it does
 ===========  ===================================================================================
 regulation   DC sweep of the load from 10 to 500 uA
 quiescent    10 uA load, vin current less the load at the end of a 200 us transient
-loop         AC, a test source in series between vfb_div and vfb, iload and boost as parameters
+loop         AC, voltage and current injection between vfb_div and vfb, iload and boost as parameters
 loadstep     10 to 500 uA and back with 5 us edges
 psrr         AC on vin, 100 uA load
 powerdown    whole circuit with the sequencer, pd high, end of a 20 us transient
 wakeup       whole circuit with the sequencer and the clock, pd falls at 5 us, 100 uA load
 vin_first    whole circuit, vin ramps to the corner's value in 10 us with vddl, pd and clk at 0 V
+vddl_dip     whole circuit, enabled, vddl drops to 0 V for 2 us and comes back
 comp_block   MRC resistance (AC into pg) and current limit (a fast fall of pg)
 ea_block     gm1, tail node and first-stage gain
 shift_block  levels, delays, order of en_hv and gl_pd, static current of the shifter
@@ -141,5 +146,7 @@ shift_block  levels, delays, order of en_hv and gl_pd, static current of the shi
 Benches feed the bias from vin through a 1 uA source whose compliance ends 0.1 V below vin, and the clock
 and pd through 1 kOhm with 5 ns edges. Every run uses ngspice's itl1=1000, and a transient fallback of
 the operating point runs for 300 us (optran), long enough for the regulator to settle. Loads taper to zero below 0.3 V. Steady-state benches drive boost
-low through 1 kOhm. The powerdown, wakeup and vin_first benches write their node voltages, and
-benches/oxide_stress.py prints the largest |VGS| and |VGD| of every MOS in the circuit.
+low through 1 kOhm. The powerdown, wakeup, vin_first, vddl_dip and shift_block benches write their node
+voltages, and benches/oxide_stress.py prints the largest |VGS| and |VGD| of every MOS in the circuit.
+The loop gain comes from two AC runs, one with a voltage and one with a current injected at the
+amplifier input (benches/loop_gain.inc), so that the divider's loading stays in place.

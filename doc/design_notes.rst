@@ -66,7 +66,7 @@ PSRR at 100 kHz out of reach
 The stretch row psrr_100k asks for 25 dB at 100 kHz with 100 uA of load. The schematic gives 11.2 dB
 at typical (psrr, first cut), 11.2 dB again with the cascoded pair, and 11.2 dB with a 2 pF cap_cmim
 from pg to vin (scratch run, typical). Rejection at 100 kHz is about the loop gain there, and the loop
-crosses over at 280 to 420 kHz, so 25 dB needs a crossover near 1.8 MHz. That is above the output pole
+crosses over at 320 to 380 kHz (loop bench, whole run), so 25 dB needs a crossover near 1.8 MHz. That is above the output pole
 (about 0.9 MHz at 10 uA) and needs about 4.5 times gm1, which the 10 uA quiescent limit does not allow.
 Coupling the pass gate to vin strongly enough to hold VSG constant takes about ten times CC (100 pF).
 The row stays unmet at its best figure, 11.2 dB.
@@ -93,8 +93,8 @@ run:
   meaningless (vfb stays at 0 V). The loop is now broken by a 0 V source in series with a current
   source at the amplifier input, closed at DC, and Newton converges at every corner.
 - A transient fallback, where it still happens, now runs 300 us (optran) instead of 10 us, so that the
-  regulator settles. In the last whole run it happened in two of the 40 mismatch samples of the
-  regulation bench (typical, vdd=1.8, samples 8 and 18), whose errors lie among the others.
+  regulator settles. In the final whole run it happened in three of the 40 mismatch samples of the
+  regulation bench (typical, vdd=1.8, samples 11, 13 and 15), whose errors lie among the others.
 
 Loop gain measurement
 ---------------------
@@ -126,15 +126,31 @@ gate is boost_b. The peak is 1.2004 to 1.2009 V at the three corners. The first 
 and let boost_hv reach 3.39 V at fast; a 0.5/20 um cascode leg (0.74 uA at typical) and 2/1 um clamp
 diodes fixed it. In the vin-first case the PMOS, with its gate at 0 V while vddl was missing, tied x to
 vout and CC held pg down, so vout reached 0.145 V at fast; 54 fF from vin to boost_b lifts its gate, and
-vout now stays at 0.058 V. The cost is the boosted loop without its nulling resistor: 46.3 degrees at
-10 uA (typical), against the 45 degrees that the row phase_margin_boost asks.
+vout now stays at 0.052 V. With the gate alone the boosted loop lost its nulling resistor: 46.3 degrees
+at 10 uA (typical) and 44.3 degrees at the slow corner with vin at 3.6 V. About 20 kOhm of rhigh in
+series with the gate keeps about 10 kOhm of nulling resistance, and the worst boosted margin is now
+60.3 degrees (fast, 10 uA), with the wake-up peak unchanged.
 
 First power-on oxide in the shifter
 -----------------------------------
 
 With vin first and vddl at 0 V, the shifter's NMOS cascodes (gates on vddl) saw 3.6 V from gate to drain
 at the fast corner. Their gate is now casc_gate, which is vddl while vddl is up and follows the cascode
-bias while vddl is missing. The vin_first figure is 3.06 V.
+bias while vddl is missing. At the slow corner with vin at 3.6 V the cascode bias lagged the 10 us ramp
+on its pA current, the detector that drives casc_gate stayed off, and a cascode saw 3.40 V. The detector
+is now fed from the third stack diode, which follows the ramp, through a 0.3/10 um device (a 0.5/1 um one
+drew 15 nA more from vin while vddl was up and raised the power-down current from 12.4 to 27 nA). The
+vin_first figures are 2.91 V at fast and 3.22 V at slow with vin at 3.6 V.
+
+Loss of vddl while enabled
+--------------------------
+
+With vddl dropping for 2 us while enabled, the shifter falls to power-down at vin of 3 V or more, and
+when vddl returns the regulator restarts without boost, so vout peaked at 1.63 V (typical, vddl_dip).
+The sequencer is now reset by gl_pd instead of pd, which fixes the fast corner (1.20 V). At typical the
+latch re-enables before vddl passes the logic threshold, so the sequencer sees no reset and the peak is
+1.67 V. The shifter's xn_sense also sees 3.60 V for about 0.3 us while vddl falls (fast). Both stay open
+in signoff/pending.
 
 Level shifter first cut
 -----------------------

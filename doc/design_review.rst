@@ -105,8 +105,8 @@ Review of the changed plan
        pass gate slams and vout peaks at 1.465 V
      - serious
      - The bypass becomes a transmission gate while boost is high: an NMOS whose gate is clamped at
-       about min(vin, 2.2 V) and a PMOS whose gate is at 0 V. The boosted loop then runs without the
-       nulling resistor, at about 50 degrees at 10 uA.
+       about min(vin, 2.2 V) and a PMOS whose gate is at 0 V, later with about 20 kOhm in series (see
+       the review of the final plan). The peak is 1.2009 V at worst.
      - rows wakeup_peak and phase_margin_boost
    * - Nothing resets the sequencer at first power-on if vddl rises while pd stays low, so ready can be
        high while vout is 0 V
@@ -128,3 +128,47 @@ Review of the changed plan
      - Left unmet: reaching it needs about 4.5 times gm1 or a pass-gate coupling to vin of about ten
        times CC, both outside the quiescent budget or the area (see the design notes).
      - stretch row psrr_100k, printed at every corner
+
+Review of the final plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - With boost held high at 10 uA, slow corner and vin 3.6 V, the boosted loop has 44.3 degrees,
+       because the NMOS half of the bypass conducts at vout = 1.2 V and shorts MRC. A missing clock leaves
+       the loop in this state
+     - serious
+     - About 20 kOhm of rhigh in series with the transmission gate keeps about 10 kOhm of nulling
+       resistance: 64.7 degrees in that case, wake-up unchanged.
+     - row phase_margin_boost (60.3 degrees worst over the corners)
+   * - vin rises before vddl at the slow corner and vin 3.6 V: the cascode bias lags the ramp, the NMOS
+       cascode gate floats and one cascode sees 3.40 V from gate to drain
+     - serious
+     - The vddl-loss detector is fed from the third stack diode, which follows the ramp, through a
+       0.3/10 um device: 3.22 V in that case.
+     - vin_first rows at the three corners, and a run at slow with vdd=3.6 (3.22 V)
+   * - vddl drops for 2 us while enabled at vin of 3 V or more: the shifter falls to power-down, and on
+       the return of vddl the regulator restarts without boost because nothing resets the sequencer,
+       so vout peaks at 1.72 V
+     - serious
+     - The sequencer is now reset by gl_pd, which brings the fast corner to 1.20 V. At typical the latch
+       re-enables before vddl passes the logic threshold, so no reset is seen and the peak is 1.67 V. A
+       reset in the vddl domain is open.
+     - rows vddl_dip_peak and vddl_dip_recovery, signoff/pending
+   * - While vddl falls, the shifter's xn_sense sees 3.55 V for 0.28 us, since its gate en_q stays at vin
+     - minor
+     - Not fixed yet. en_q must be cleared from the vddl-loss detector or limited to about
+       vddl + 2.5 V.
+     - rows vddl_dip_oxide_vgs and vddl_dip_oxide_vgd, signoff/pending
+   * - The plan gave boost_hv as 2.1 to 2.4 V and bias_p as about vin - 2.1 V, where the slow corner at
+       3.6 V gives 2.54 V and vin - 2.4 to vin - 2.95 V
+     - minor
+     - The plan now gives 2.1 to 2.6 V and vin - 2.1 to vin - 2.9 V. The oxide stays at or below 2.54 V
+       on the bypass NMOS.
+     - shift_block and wakeup oxide rows

@@ -15,13 +15,17 @@ xrep rsink rsink vout vout sg13_hv_pmos w=1u l=3u ng=1
 * MRC bypass while boosted
 * MRC conducts only once vout is above about 1.0 V (ss), so x would float below it. The
 * transmission gate ties CC to vout over the whole wake-up, and the Miller loop limits the slew.
+* about 20 kOhm in series with the gate keeps a nulling resistance of about 10 kOhm while boosted;
+* with the gate alone the boosted loop fell to 44 degrees at 10 uA (ss, vin 3.6 V)
+xrbyp x xg vss rhigh w=1u l=13.5u
 * 4u/0.5u, gate at boost_hv (about 2.2 V), conducts from vout = 0 V until its body-raised threshold
-xmbyp x boost_hv vout vss sg13_hv_nmos w=4u l=0.5u ng=1
+xmbyp xg boost_hv vout vss sg13_hv_nmos w=4u l=0.5u ng=1
 * 4u/0.5u, gate at 0 V, takes over from vout = |Vtp| and stays on at 1.2 V. A wider device
 * ties x to vout while vin ramps before vddl, and vout then rises with the pass gate held low.
-xmbypp x boost_b vout vout sg13_hv_pmos w=4u l=0.5u ng=1
+xmbypp xg boost_b vout vout sg13_hv_pmos w=4u l=0.5u ng=1
 
 * wire loads
 xwire_x x vss cparasitic c=10f
+xwire_xg xg vss cparasitic c=3f
 xwire_rsink rsink vss cparasitic c=5f
 .ends ldo_comp

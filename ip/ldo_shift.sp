@@ -37,7 +37,7 @@ Xn_sink bias_p ref vss vss sg13_hv_nmos w=0.3u l=40u ng=1
 
 * vddl loss detector
 * 0.5u/1u, passes bias_p to vddl_off only while vddl is low
-Xp_off vddl_off vddl bias_p bias_p sg13_hv_pmos w=0.5u l=1u ng=1
+Xp_off vddl_off vddl tap3 tap3 sg13_hv_pmos w=0.3u l=10u ng=1
 * 0.5u/1u, holds vddl_off at 0 V while vddl is up
 Xn_off vddl_off vddl vss vss sg13_hv_nmos w=0.5u l=1u ng=1
 

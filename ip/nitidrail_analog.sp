@@ -1,6 +1,6 @@
 * nitidrail_analog regulator without its sequencer
 
-.subckt nitidrail_analog vin vss vout vref ibias vddl pd boost vfb_div vfb
+.subckt nitidrail_analog vin vss vout vref ibias vddl pd boost vfb_div vfb gl_pd
 xcore vin vss vref vout pg tail rsink boost_hv boost_b vfb_div vfb ldo_core
 xpass vin vss pg vout pgup_b pd ldo_pass
 xcout vout vss ldo_cout

@@ -31,26 +31,28 @@ a model yet.
 | Figure | Limit | Value | Worst at | View |
 |---|---|---|---|---|
 | Vout error, 10 to 500 uA, vin 1.8 and 3.6 V (vout_accuracy) | at most 2.5 % | 0.036 % | slow, vin 1.8 V | schematic |
-| The same over 20 mismatch samples (vout_accuracy_mismatch) | at most 2.5 % | 0.40 % | typical, vin 3.6 V | schematic |
+| The same over 20 mismatch samples (vout_accuracy_mismatch) | at most 2.5 % | 0.32 % | typical, vin 1.8 V | schematic |
 | Quiescent current, 10 uA load (iq) | at most 10 uA | 4.43 uA | typical | schematic |
 | Quiescent current, stretch (iq_stretch) | at most 5 uA | 4.43 uA | typical | schematic |
 | Phase margin at 10 and 500 uA (phase_margin) | at least 45 deg | 82.3 deg | slow, 10 uA | schematic |
 | Undershoot, 10 to 500 uA in 5 us (undershoot) | at most 200 mV | 49.9 mV | fast | schematic |
 | PSRR at 1 kHz, 100 uA (psrr_1k) | at least 40 dB | 50.2 dB | slow | schematic |
 | PSRR at 100 kHz, stretch (psrr_100k) | at least 25 dB | 11.0 dB, unmet | fast | schematic |
-| Power-down current (pd_current) | at most 200 nA | 12.4 nA | fast | schematic |
-| Wake-up to Vout within 2 % (wakeup_settle) | at most 20 us | 6.23 us | slow | schematic |
+| Power-down current (pd_current) | at most 200 nA | 18.0 nA | fast | schematic |
+| Wake-up to Vout within 2 % (wakeup_settle) | at most 20 us | 6.28 us | slow | schematic |
 | Wake-up to ready (wakeup_ready) | at most 20 us | 13.26 us | slow | schematic |
 | Vout after wake-up with the sequencer (function_typical) | 1.17 to 1.23 V | 1.2001 V | typical | schematic |
 | The same at every corner (function) | 1.17 to 1.23 V | 1.2004 V | slow | schematic |
 | Model against transistor undershoot (model_undershoot) | at most 1.0 | not built | | |
 | Sequencer bench, reset test and flow (five rows) | 0 failures, no negative slack | not built | | |
-| Phase margin with boost held high, 10 and 100 uA (phase_margin_boost) | at least 45 deg | 46.3 deg | typical, 10 uA | schematic |
+| Phase margin with boost held high, 10 and 100 uA (phase_margin_boost) | at least 45 deg | 60.3 deg | fast, 10 uA | schematic |
 | Wake-up peak of vout (wakeup_peak) | at most 1.32 V | 1.2009 V | slow | schematic |
-| Largest VGS or VGD, all devices but the pass device (oxide rows) | at most 3.3 V | 3.23 V | fast, shifter bench | schematic |
-| vout while vin rises before vddl (vin_first_off) | at most 0.1 V | 0.058 V | fast | schematic |
-| MRC current limit (comp_current_limit) | at least 4 uA | 6.10 uA | slow, vin 1.8 V | schematic |
+| Largest VGS or VGD, all devices but the pass device, in wake-up, power-down, vin first and the shifter bench | at most 3.3 V | 3.23 V | fast, shifter bench | schematic |
+| vout while vin rises before vddl (vin_first_off) | at most 0.1 V | 0.052 V | fast | schematic |
+| MRC current limit (comp_current_limit) | at least 4 uA | 6.14 uA | slow, vin 1.8 V | schematic |
 | Pair tail node (ea_tail_headroom) | at least 0.2 V | 0.286 V | slow | schematic |
+| Peak of vout after vddl drops for 2 us while enabled (vddl_dip_peak) | at most 1.32 V | 1.67 V, unmet | typical | schematic |
+| Largest VGS or VGD while vddl drops (vddl_dip oxide rows) | at most 3.3 V | 3.60 V, unmet | fast | schematic |
 
 The open items, with their reasons, are in signoff/pending, which CI prints. The main curves at the
 typical corner are in doc/plots (wake-up, loop gain, load step), drawn by `make plots` from the same run.
