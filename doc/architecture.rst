@@ -9,6 +9,8 @@ the typical corner.
 The error amplifier is a two-stage Miller amplifier. Its first stage is an NMOS pair with a PMOS mirror
 on vin, and its second stage is the PMOS pass device. The Miller capacitor CC sits in series with a
 triode PMOS, MRC, whose gate comes from a diode-connected replica so that its resistance tracks 1/gm6.
+RC is set to (1 + CL/CC)/gm6 at minimum load, which puts the nulling zero on the output pole, as in the
+triode nulling resistor M8 of CMOS op-amp with capacitive load, step 6.
 
 Ports
 -----

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, each time by reviewers who had no part in
-it and read only the specification and the plan. They worked concrete cases at the worst corner and
+The plan was reviewed before the first cut, its cases were worked again from a second reading, and the
+plan was reviewed twice more as it changed during the first cut, each time by reviewers who had no part
+in it and read only the specification and the plan. They worked concrete cases at the worst corner and
 reported faults that they could show. The table keeps each finding, what was done about it, and the
 test or run that covers it. Rows are the project's [[spec]] rows in signoff/nitidrail.toml unless they
 name a locked row.
