@@ -147,10 +147,22 @@ Loss of vddl while enabled
 
 With vddl dropping for 2 us while enabled, the shifter falls to power-down at vin of 3 V or more, and
 when vddl returns the regulator restarts without boost, so vout peaked at 1.63 V (typical, vddl_dip).
-The sequencer is now reset by gl_pd instead of pd, which fixes the fast corner (1.20 V). At typical the
-latch re-enables before vddl passes the logic threshold, so the sequencer sees no reset and the peak is
-1.67 V. The shifter's xn_sense also sees 3.60 V for about 0.3 us while vddl falls (fast). Both stay open
-in signoff/pending.
+Three attempts are recorded (vddl_dip and whole sign-off runs):
+
+1. The sequencer is reset by gl_pd instead of pd. This fixes the fast corner (1.20 V) and is kept. At
+   typical the latch re-enables before vddl passes the logic threshold, so the sequencer sees no reset
+   and the peak is 1.67 V.
+2. The enabling set device was driven through about 1 MOhm and 0.22 pF, so that the latch waits about
+   200 ns for vddl. The peak was 1.2008 V (typical), 1.2009 V (fast) and 1.2004 V (slow), but the DC
+   operating point then fell back to ngspice's transient method in every steady-state bench, and ready
+   moved to 14.3 us. It was taken out.
+3. The same delay from a slow-rising vddl inverter (0.3/20 um PMOS into 54 fF) gave the same peaks and the
+   same fallbacks, and ready at 15.3 us (slow). A keeper on that node made the loop converge again, but the
+   transient fallback then failed in 4 of the 40 mismatch samples. It was taken out.
+
+The peak stays open at 1.67 V (typical). A reset of the sequencer in the vddl domain, independent of the
+shifter's latch, is the remaining fix. The shifter's xn_sense also sees 3.60 V for about 0.3 us while
+vddl falls (fast), which needs en_q cleared or limited. Both stay open in signoff/pending.
 
 Level shifter first cut
 -----------------------
