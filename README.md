@@ -14,10 +14,10 @@ replica, so that its resistance tracks 1/gm6 over supply, temperature and proces
   |  vref --> pair + cascodes + PMOS mirror -- pg --> PMOS pass ---+--> vout
   |  vfb  -->     | tail            |                    |   |
   |  ldo_bias     |                 +-- CC -- x -- MRC ---+   |   ldo_comp
-  |  ibias --> NMOS mirror -- rsink ------ replica diode <-+   |
+  |  ibias --> NMOS mirror -- rsink ------ replica diode <-+   |   (x-vout gate while boosted)
   |               ^ boost         ldo_divider  vout - 1R - vfb - 5R - vss
-  |  ldo_sequencer (clk, pd) --> boost, ready   ldo_cout 50 pF on vout
-  |  ldo_shift  pd --> pgup_b, en_hv, gl_pd                    |
+  |  ldo_sequencer (clk, reset gl_pd) --> boost, ready   ldo_cout 50 pF
+  |  ldo_shift  pd, boost --> pgup_b, en_hv, gl_pd, boost_hv, boost_b |
   +-----------------------------------------------------------+
 ```
 
