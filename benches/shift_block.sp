@@ -24,7 +24,7 @@ Xpg_up pg pgup_b vin vin sg13_hv_pmos w=2u l=0.5u ng=1
 Rpg pg ea_out 1meg
 Vea ea_out vss {vdd/2}
 
-* bias block with its ibias switch, shifter sink and gate-line pull-down
+* bias block with its ibias switch and gate-line pull-down
 * ibias comes through a resistor sized for about 1 uA, with 1 pF of pad and route. A current
 * source with a compliance knee leaves the open pin without a DC solution at -20 C.
 Rib vin ibias {(vdd-0.6)/1u}

@@ -186,17 +186,23 @@ def parse_wrdata(path, vectors, points):
     expected = ["v-sweep"] + [vector.lower() for vector in vectors]
     if [name.lower() for name in lines[0]] != expected:
         raise GmidError(f"{path}: unexpected header {' '.join(lines[0])}")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(expected):
-            raise GmidError(f"{path}:{number}: {len(fields)} fields, expected {len(expected)}")
+    data = numeric_rows(path, lines[1:], len(expected))
+    if len(data) != points:
+        raise GmidError(f"{path}: {len(data)} rows, expected {points}")
+    return data
+
+
+def numeric_rows(path, rows, width):
+    """Rows of fields as a finite float array, each row exactly width wide."""
+    values = []
+    for number, fields in enumerate(rows, start=2):
+        if len(fields) != width:
+            raise GmidError(f"{path}:{number}: {len(fields)} fields, expected {width}")
         try:
-            rows.append([float(field) for field in fields])
+            values.append([float(field) for field in fields])
         except ValueError:
             raise GmidError(f"{path}:{number}: not a number in {' '.join(fields)}") from None
-    if len(rows) != points:
-        raise GmidError(f"{path}: {len(rows)} rows, expected {points}")
-    data = np.array(rows)
+    data = np.array(values)
     if not np.all(np.isfinite(data)):
         raise GmidError(f"{path}: non-finite value")
     return data
@@ -272,19 +278,9 @@ def read_table(path):
     header = next(csv.reader(lines[:1]))
     if tuple(header) != COLUMNS:
         raise GmidError(f"{path}: unexpected header {','.join(header)}")
-    rows = []
-    for number, fields in enumerate(csv.reader(lines[1:]), start=2):
-        if len(fields) != len(COLUMNS):
-            raise GmidError(f"{path}: row {number} has {len(fields)} fields")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise GmidError(f"{path}: row {number} holds a non-number") from None
-    if len(rows) < 2:
+    data = numeric_rows(path, list(csv.reader(lines[1:])), len(COLUMNS))
+    if len(data) < 2:
         raise GmidError(f"{path}: table has no data rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise GmidError(f"{path}: non-finite value")
     return {name: data[:, column] for column, name in enumerate(COLUMNS)}
 
 
