@@ -1,6 +1,7 @@
 * ldo_comp nulling resistance and current limit
 
 .include fixture.inc
+.include ../ip/ldo_comp.sp
 vvin vin 0 {vdd}
 vvout vout 0 dc 1.2
 

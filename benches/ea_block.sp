@@ -1,6 +1,7 @@
 * ldo_ea transconductance, tail node and gain
 
 .include fixture.inc
+.include ../ip/ldo_ea.sp
 vvin vin 0 {vdd}
 
 * bias block with boost low, replica leg loaded by a diode to 1.2 V

@@ -1,6 +1,10 @@
 * nitidrail loop gain broken at the divider
 
 .include steady.inc
+.include ../ip/ldo_pass.sp
+.include ../ip/ldo_bias.sp
+.include ../ip/ldo_shift.sp
+.include ../ip/ldo_cout.sp
 .param iload=10u
 vvin vin 0 {vdd}
 

@@ -12,11 +12,4 @@ xr6 n5 vss vss rhigh w=1u l=135u
 * end dummies
 xrd1 vss vss vss rhigh w=1u l=135u
 xrd2 vss vss vss rhigh w=1u l=135u
-
-* wire loads
-xwire_vfb vfb vss cparasitic c=5f
-xwire_n2 n2 vss cparasitic c=3f
-xwire_n3 n3 vss cparasitic c=3f
-xwire_n4 n4 vss cparasitic c=3f
-xwire_n5 n5 vss cparasitic c=3f
 .ends ldo_divider

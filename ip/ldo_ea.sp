@@ -2,8 +2,21 @@
 
 .subckt ldo_ea vin vss vref vfb pg tail
 * input pair at 1 uA a side: IC 0.15, gm/ID 25, gm1 25 uS at tt (28.8 uS at ss), VGS 0.54 V
-xm1 d1 vfb tail vss sg13_hv_nmos w=50u l=2u ng=5
-xm2 d2 vref tail vss sg13_hv_nmos w=50u l=2u ng=5
+* each side is 50u/2u as five 10u/2u units, drawn in the common-centroid order ABBAABBAAB (A on vfb)
+xm1a d1 vfb tail vss sg13_hv_nmos w=10u l=2u ng=1
+xm1b d1 vfb tail vss sg13_hv_nmos w=10u l=2u ng=1
+xm1c d1 vfb tail vss sg13_hv_nmos w=10u l=2u ng=1
+xm1d d1 vfb tail vss sg13_hv_nmos w=10u l=2u ng=1
+xm1e d1 vfb tail vss sg13_hv_nmos w=10u l=2u ng=1
+xm2a d2 vref tail vss sg13_hv_nmos w=10u l=2u ng=1
+xm2b d2 vref tail vss sg13_hv_nmos w=10u l=2u ng=1
+xm2c d2 vref tail vss sg13_hv_nmos w=10u l=2u ng=1
+xm2d d2 vref tail vss sg13_hv_nmos w=10u l=2u ng=1
+xm2e d2 vref tail vss sg13_hv_nmos w=10u l=2u ng=1
+
+* end dummies of the pair row, off, each sharing the outer drain beside it
+xmd1 d1 vss d1 vss sg13_hv_nmos w=10u l=2u ng=1
+xmd2 d2 vss d2 vss sg13_hv_nmos w=10u l=2u ng=1
 
 * cascodes with their gates on vin keep the pair drains below vin - 0.7 V, so that the pair sees
 * under 3.3 V from gate to drain in power-down, when vfb is at 0 V and the mirror side floats to vin
@@ -11,14 +24,15 @@ xm2 d2 vref tail vss sg13_hv_nmos w=50u l=2u ng=5
 xmc1 mir vin d1 vss sg13_hv_nmos w=10u l=1u ng=1
 xmc2 pg vin d2 vss sg13_hv_nmos w=10u l=1u ng=1
 
+* end dummies of the cascode row, off
+xmcd1 vss vss vss vss sg13_hv_nmos w=10u l=1u ng=1
+xmcd2 vss vss vss vss sg13_hv_nmos w=10u l=1u ng=1
+
 * mirror load on vin at IC 9.7 and gm/ID 6.9, so gm3 (6.9 uS) adds little offset beside gm1
 xm3 mir mir vin vin sg13_hv_pmos w=4u l=4u ng=1
 xm4 pg mir vin vin sg13_hv_pmos w=4u l=4u ng=1
 
-* wire loads
-xwire_d1 d1 vss cparasitic c=3f
-xwire_d2 d2 vss cparasitic c=3f
-xwire_mir mir vss cparasitic c=5f
-xwire_tail tail vss cparasitic c=5f
-xwire_pg pg vss cparasitic c=10f
+* end dummies of the mirror row, off
+xmpd1 vin vin vin vin sg13_hv_pmos w=4u l=4u ng=1
+xmpd2 vin vin vin vin sg13_hv_pmos w=4u l=4u ng=1
 .ends ldo_ea
