@@ -40,6 +40,10 @@ signoff: all
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
+# Each block's shortest bench at the crossing corners, outside CI
+crossings: seq layout
+	$(PYTHON) benches/crossings.py
+
 test: seq layout
 	$(PYTHON) -m pytest -q tests
 

@@ -15,19 +15,19 @@ triode nulling resistor M8 of CMOS op-amp with capacitive load, step 6.
 Ports
 -----
 
-======  =========  =============  =====================================================================
-Pin     Direction  Level          Function
-======  =========  =============  =====================================================================
-vin     supply     1.8 to 3.6 V   Input rail
-vss     ground     0 V            Substrate and ground
-vout    output     1.2 V          Regulated output with 50 pF on chip
-vref    input      1.0 V          Reference, drives an NMOS gate only
-ibias   input      1 uA           Bias current into the pin, released in power-down
-vddl    supply     1.08 to 1.32 V Logic supply of the sequencer and of the shifter's input side
-clk     input      vddl           1 MHz sequencer clock
-pd      input      vddl           Power-down, active high, asynchronous
-ready   output     vddl           High once the wake-up sequence has finished
-======  =========  =============  =====================================================================
+======  =========  ===============  =====================================================================
+Pin     Direction  Level            Function
+======  =========  ===============  =====================================================================
+vin     supply     1.8 to 3.6 V     Input rail
+vss     ground     0 V              Substrate and ground
+vout    output     1.2 V            Regulated output with 50 pF on chip
+vref    input      1.0 V            Reference, drives an NMOS gate only
+ibias   input      1 uA             Bias current into the pin, released in power-down
+vddl    supply     1.08 to 1.32 V   Logic supply of the sequencer and of the shifter's input side
+clk     input      vddl             1 MHz sequencer clock
+pd      input      vddl             Power-down, active high, asynchronous
+ready   output     vddl             High once the wake-up sequence has finished
+======  =========  ===============  =====================================================================
 
 Blocks
 ------
@@ -43,8 +43,9 @@ ldo_bias           NMOS diode for ibias, mirror legs for the tail and the       
                    the ibias switch as two series NMOS (upper gate on vin,
                    lower gate on en_hv), and a pull-down of the mirror gate
                    line driven by gl_pd
-ldo_ea             NMOS pair 50/2 um, NMOS cascodes 10/1 um on both pair       gm1 about 25 uS at 1 uA a
-                   drains with their gates on vin, PMOS mirror 4/4 um on vin   side
+ldo_ea             NMOS pair 50/2 um a side as five 10/2 um units, NMOS        gm1 about 25 uS at 1 uA a
+                   cascodes 10/1 um on both pair drains with their gates on    side
+                   vin, PMOS mirror 4/4 um on vin, dummies at each row end
 ldo_comp           CC as two 5 pF cap_cmim between pg and x, MRC (ten 1/3 um   CC 10 pF, RC about 22 kOhm
                    units) between x and vout, replica 1/3 um from vout to      at tt, MRC limit 5 uA
                    rsink, both in an n-well on vout, and a transmission gate
@@ -52,10 +53,10 @@ ldo_comp           CC as two 5 pF cap_cmim between pg and x, MRC (ten 1/3 um   C
 ldo_divider        six rhigh units of about 200 kOhm (1 um wide), one above    vfb = 5/6 vout, 1 uA
                    vfb and five below, and a dummy at each end
 ldo_pass           PMOS pass device 400/0.5 um in 40 fingers, PMOS pull-up     VSG 0.55 V at 11.5 uA,
-                   of pg driven by pgup_b, NMOS discharge of vout driven by pd  0.8 V at 500 uA (tt)
-ldo_shift          vddl inverters, a cascoded hv latch and drivers that make    a few nA from vin, 0.7 uA
-                   pgup_b, en_hv and gl_pd from pd, and boost_hv and boost_b   more while boost is high
-                   from boost
+                   of pg driven by pgup_b, NMOS discharge of vout from pd      0.8 V at 500 uA (tt)
+ldo_shift          vddl inverters, a cascoded hv latch with two keepers, and   a few nA from vin, 0.7 uA
+                   drivers that make pgup_b, en_hv and gl_pd from pd, and      more while boost is high
+                   boost_hv and boost_b from boost
 ldo_cout           50 pF as eight 6.25 pF cap_cmim, schematic only
 ldo_sequencer      SystemVerilog, run in ngspice by d_cosim and Verilator      see wake-up
 =================  ==========================================================  ==========================
@@ -68,7 +69,7 @@ ldo_shift has these outputs.
 ======  ======================================  =================================  ==============================
 Output  Drives                                  Power-down (pd high)               Enabled (pd low)
 ======  ======================================  =================================  ==============================
-pgup_b  gate of the pg pull-up PMOS             low, never below vin - 2.5 V       vin
+pgup_b  gate of the pg pull-up PMOS             low, a threshold above bias_p      vin
 en_hv   gate of the lower ibias switch          0 V                                vin
 gl_pd   gate of the mirror gate-line pull-down  vddl                               0 V, after en_hv has risen
 ======  ======================================  =================================  ==============================
@@ -76,9 +77,11 @@ gl_pd   gate of the mirror gate-line pull-down  vddl                            
 While boost is high and pd low, boost_hv is held by three NMOS diodes at about min(vin, 2.1 to 2.6 V),
 and boost_b is 0 V. While boost is low, or in power-down, boost_hv is 0 V and boost_b is at vddl. The
 shifter's PMOS cascodes take their gate bias (bias_p, vin - 2.1 V to vin - 2.9 V over the corners) from
-a stack of four PMOS diodes and a vddl-fed sink of a few nA. Its NMOS cascodes take their gate (casc_gate) from vddl, or
-from bias_p while vddl is missing, so that vin arriving first does not put the whole input across
-them.
+a stack of four PMOS diodes and a vddl-fed sink of a few nA. Its NMOS cascodes take their gate
+(casc_gate) from vddl, or from bias_p while vddl is missing, so that vin arriving first does not put the
+whole input across them. Two 0.3/30 um keepers from vin, gated from the first stack diode, feed the
+latch's two sides with about a tenth of the stack's current, so that the low side rests where its
+cascode conducts and not where junction leakages balance.
 
 With vddl and pd both at 0 V (vin rising before vddl at first power-on), the shifter settles with
 pgup_b low and en_hv low, so the pg pull-up is on and ibias is open. gl_pd and the vout discharge are
@@ -89,7 +92,7 @@ power-on reset of its own in the vddl domain, so vddl must be up, with pd high, 
 Oxide voltages
 --------------
 
-Every gate oxide sees at most 3.3 V, as |VGS| and as |VGD|, at vin = 3.6 V. The one exception is the
+Every gate oxide sees at most 3.3 V, as \|VGS\| and as \|VGD\|, at vin = 3.6 V. The one exception is the
 pass device in power-down, which has the whole input between gate and drain. The measures are:
 
 - Ground-side NMOS switches are driven at vddl level (pd, boost, gl_pd).
@@ -117,38 +120,74 @@ replica's and the replica needs about 1 V of vout before it conducts its 0.5 uA.
 x would therefore float, the pass gate would fall at the tail current into about 1 pF, and vout would
 overshoot. While boost is high a transmission gate of two 4/0.5 um devices, in series with about
 20 kOhm of rhigh, ties x to vout: an NMOS whose gate (boost_hv) is clamped at about min(vin, 2.2 V)
-covers low vout, and a PMOS whose gate (boost_b) is at 0 V covers vout above |Vtp|. CC then loads the
+covers low vout, and a PMOS whose gate (boost_b) is at 0 V covers vout above \|Vtp\|. CC then loads the
 pass gate through vout from the start, and the Miller loop limits the output slew to Itail/CC
 (0.4 V/us). With MRC and the gate path in parallel, the boosted loop keeps about 10 kOhm of nulling
 resistance and 60 degrees or more of phase margin at 10 uA.
+
+Layout core
+-----------
+
+ldo_core holds ldo_ea, ldo_comp and ldo_divider and is drawn by layout/ldo_core.py, which places the
+kit's PCells and wires them itself. The cell is 137.5 by 94.1 um (12,934 um2). The two 5 pF MIM plates
+of CC lie side by side along the top, their top plates joined on TopMetal1 and taken down to pg, their
+bottom plates joined on Metal5 and taken down to x. The transistors lie in one band below them, and the
+divider runs along the bottom edge.
+
+=================  =========================================================================================
+Group              Arrangement
+=================  =========================================================================================
+Input pair         ten 10/2 um units in the order ABBAABBAAB (A on vfb), neighbours sharing a diffusion,
+                   a dummy at each end, centroids 0.24 um apart
+Cascodes, mirror   the two cascodes between dummies beside the pair, the 4/4 um mirror between dummies in
+                   its own n-well on vin
+MRC and replica    ten 1/3 um MRC units with the replica in the middle and a dummy at each end, in one
+                   n-well on vout that also holds the bypass PMOS
+Divider            six 1 by 135 um rhigh units side by side along x, a dummy tied to vss at each end
+Ties               substrate ties along both sides of the NMOS band and below the divider, 1 um wide
+                   n-well ties in both wells, every N+ area within 20 um of a substrate tie (LU.b)
+=================  =========================================================================================
+
+Every port is a Metal3 pin with its label in the top cell. vout and vfb_div lie at the cell's edges, and
+the others in the channel between the transistors and CC.
 
 Verification
 ------------
 
 signoff/nitidrail.toml includes the locked limits (kind models, corners typical, slow and fast) and
-names the leaf blocks as cells. Each bench is a plain deck under benches/.
+names the leaf blocks as cells, with ldo_core in place of its three children, so that the whole circuit
+simulates the core from its extracted layout. signoff/ldo_core.toml (kind analog) holds the drawn core
+to DRC and LVS and runs the loop bench as core_loop on it. Each bench is a plain deck under benches/.
 
-===========  ===================================================================================
-Bench        What it does
-===========  ===================================================================================
-regulation   DC sweep of the load from 10 to 500 uA
-quiescent    10 uA load, vin current less the load at the end of a 200 us transient
-loop         AC, voltage and current injection between vfb_div and vfb, iload and boost as parameters
-loadstep     10 to 500 uA and back with 5 us edges
-psrr         AC on vin, 100 uA load
-powerdown    whole circuit with the sequencer, pd high, end of a 20 us transient
-wakeup       whole circuit with the sequencer and the clock, pd falls at 5 us, 100 uA load
-vin_first    whole circuit, vin ramps to the corner's value in 10 us with vddl, pd and clk at 0 V
-vddl_dip     whole circuit, enabled, vddl drops to 0 V for 2 us and comes back
-comp_block   MRC resistance (AC into pg) and current limit (a fast fall of pg)
-ea_block     gm1, tail node and first-stage gain
-shift_block  levels, delays, order of en_hv and gl_pd, static current of the shifter
-===========  ===================================================================================
+====================  ===================================================================================
+Bench                 What it does
+====================  ===================================================================================
+regulation            DC sweep of the load from 10 to 500 uA
+regulation_transient  vin ramp from 0 V, 280 us at 10 uA, then a 1 ms load ramp to 500 uA
+quiescent             10 uA load, vin current less the load at the end of a 200 us transient
+loop                  AC, voltage and current injection between vfb_div and vfb, iload and boost as parameters
+loadstep              10 to 500 uA and back with 5 us edges
+psrr                  AC on vin, 100 uA load
+powerdown             whole circuit with the sequencer, pd high, end of a 20 us transient
+wakeup                whole circuit with the sequencer and the clock, pd falls at 5 us, 100 uA load
+vin_first             whole circuit, vin ramps to the corner's value in 10 us with vddl, pd and clk at 0 V
+vddl_dip              whole circuit, enabled, vddl drops to 0 V for 2 us and comes back
+comp_block            MRC resistance (AC into pg) and current limit (a fast fall of pg)
+ea_block              gm1, tail node and first-stage gain
+shift_block           levels, delays, order of en_hv and gl_pd, static current of the shifter
+kit_rules             layout/kit_rules.py on the core's GDS: LU.b and the wide-line spacing rules
+====================  ===================================================================================
 
 Benches feed the bias from vin through a 1 uA source whose compliance ends 0.1 V below vin, and the clock
 and pd through 1 kOhm with 5 ns edges. Every run uses ngspice's itl1=1000, and a transient fallback of
 the operating point runs for 300 us (optran), long enough for the regulator to settle. Loads taper to zero below 0.3 V. Steady-state benches drive boost
 low through 1 kOhm. The powerdown, wakeup, vin_first, vddl_dip and shift_block benches write their node
-voltages, and benches/oxide_stress.py prints the largest |VGS| and |VGD| of every MOS in the circuit.
+voltages, and benches/oxide_stress.py prints the largest \|VGS\| and \|VGD\| of every MOS in the circuit.
 The loop gain comes from two AC runs, one with a voltage and one with a current injected at the
 amplifier input (benches/loop_gain.inc), so that the divider's loading stays in place.
+
+benches/crossings.toml adds eight crossing corners to the whole configuration (every combination of ss
+or ff with 1.8 or 3.6 V and -20 or 85 C that the three corners leave out, and slow transistors with fast
+passives and the reverse). `make crossings` runs each block's shortest bench there, outside CI, and
+writes benches/crossings_results.md.
+

@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and fix. Figures name the run
-that showed them. All are schematic figures from ngspice runs of the benches.
+Each entry is a failure met while building the design, with its cause and fix. Figures name the run
+that showed them. Up to the drawn core they are schematic figures from ngspice runs of the benches, and
+after it the whole-circuit figures simulate ldo_core from its extracted layout.
 
 Replica not connected to the replica sink
 -----------------------------------------
@@ -24,7 +25,7 @@ Wake-up overshoot with x floating
 ---------------------------------
 
 The first wake-up run peaked at 2.67 V (wakeup, typical, with a behavioural stand-in for the shifter).
-MRC is off until vout passes about |Vtp|, so x floated, CC did not load the pass gate, and the tail
+MRC is off until vout passes about \|Vtp\|, so x floated, CC did not load the pass gate, and the tail
 pulled pg down at about 4 V/us. An NMOS from x to vout with its gate on boost now ties CC to vout early
 in wake-up, and the Miller loop limits the output slew. The peak fell to 1.2015 V at typical and
 1.2018 V at fast.
@@ -67,7 +68,9 @@ The stretch row psrr_100k asks for 25 dB at 100 kHz with 100 uA of load. The sch
 at typical (psrr, first cut), 11.2 dB again with the cascoded pair, and 11.2 dB with a 2 pF cap_cmim
 from pg to vin (scratch run, typical). Rejection at 100 kHz is about the loop gain there, and the loop
 crosses over at 320 to 380 kHz (loop bench, whole run), so 25 dB needs a crossover near 1.8 MHz. That is above the output pole
-(about 0.9 MHz at 10 uA) and needs about 4.5 times gm1, which the 10 uA quiescent limit does not allow.
+(about 0.9 MHz at 10 uA) and needs about 4.5 times gm1, which the 10 uA quiescent limit does not allow
+with the tail fixed at 2 uA and 100 uA of load. A tail that grows with the load current, the
+load-adaptive bias of the specification's later work, was not tried.
 Coupling the pass gate to vin strongly enough to hold VSG constant takes about ten times CC (100 pF).
 The row stays unmet at its best figure, 11.2 dB.
 
@@ -186,3 +189,56 @@ ramp).
 - A follower driven straight from en_hv released gl_pd only 0.25 ns after en_hv crossed vin/2 at the
   fast corner. A threshold PMOS gated on the cascode bias now comes first, so gl_pd falls only once
   en_hv is near 3 V.
+
+Shifter latch at slow transistors, 85 C and 3.6 V
+-------------------------------------------------
+
+The crossing corners (make crossings, first run) found the shifter bench at 3.38 V from gate to source in
+Xp_hold_r and the wake-up at 3.36 V in the pg pull-up, at slow transistors, 85 C and vin 3.6 V, and
+3.41 V with fast passives at the same point. In power-down Xp_casc_l is off, and its drain junction,
+whose well is pgup_b, leaked 0.46 pA out of pgup_b while the off hold device gave back only 0.45 pA.
+pgup_b therefore rested at 0.48 V, 3.1 V below vin, instead of near bias_p (1.37 V), and the pd edge
+kicked it to 0.22 V. latch_r did the same in the enabled state and stayed there after 2 ms. Two keepers
+of 0.3/30 um from vin, gated from the first tap diode, now carry about a tenth of the tap stack's current
+into pgup_b and latch_r, so the low node rests where its cascode conducts. The crossing figures fell to
+3.14 V (shifter) and 3.02 V (wake-up), the fast power-down current rose from 18.0 to 19.1 nA, and the
+vin-first mismatch run from 0.051 to 0.057 V. Moving the cascode wells to vin instead let vout rise to
+0.63 to 1.0 V in vin_first, and a 0.5/5 um keeper raised the fast shifter current in power-down to 21.2 nA
+against its 20 nA row. The case is kept as the four rows ending in _hot (slow corner at 85 C, 3.6 V and
+vddl 1.32 V).
+
+Operating point of the regulation sweep
+---------------------------------------
+
+Before the core was drawn, the DC sweep of the regulation bench fell back to ngspice's transient
+operating point in 3 of the 40 mismatch samples (typical, vin 1.8 V). The failures were chased one
+sample at a time in scratch copies of the run decks:
+
+- Dynamic gmin stepping, true gmin stepping and source stepping each failed in those samples, while a
+  plain operating point of the same netlist converged in all but one of them, and the transient's
+  solution was a normal regulating state (vout 1.198 V, every latch node at a rail).
+- No single node stood out. Holding any one block's nodes with .nodeset let Newton converge, and
+  lengthening the divider units by 0.4 % moved the failures to other samples (6, 7 and 13 in place of
+  11, 13 and 15). With the kit's rhigh divider replaced by ideal resistors, for diagnosis only, none of
+  the 40 samples fell back, but raising rhigh's thermal conductance did not help, and dropping its end
+  dummies only moved the failures. This points to Newton's path through a circuit with many nodes
+  held by picoamperes (the shifter's stacks and the switch nodes of the bias block) rather than to a
+  node that floats in the solution, and no circuit change was found that removes it.
+
+The fallback stays in the runs that need it. In the last whole run, with the extracted core and the
+shifter keepers, regulation samples 4 and 15 (typical, vin 1.8 V) use it. The bench
+regulation_transient checks them without solving a regulating operating point: vin ramps up in 20 us
+from 0 V, the regulator settles for 280 us at 10 uA, and the load ramps to 500 uA over 1 ms. Its settled
+values agree with the DC sweep to 0.01 mV in both samples (sample 4: 1.20146 and 1.20135 V from the
+sweep, 1.20145 and 1.20135 V from the transient; sample 15: 1.20063 and 1.20052 V against 1.20062 and
+1.20052 V). The row vout_accuracy_transient holds all 40 samples to the same limit as the sweep.
+
+Drawn core
+----------
+
+Drawing ldo_core changed no size. The pair became ten 10/2 um units and MRC ten 1/3 um units, written
+out in the schematic as the layout has them, each row with a dummy at each end, and the estimated wire
+loads of ldo_ea, ldo_comp and ldo_divider were removed, since the extraction now gives the real ones
+(359 fF of wiring in all). With five units a side in one row the two centroids of the pair cannot
+coincide, and they lie about 0.24 um apart in the order ABBAABBAAB. The extracted core moved the
+worst phase margin from 82.3 to 82.1 degrees and the boosted one from 60.3 to 60.1 degrees.

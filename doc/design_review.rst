@@ -87,7 +87,7 @@ Second review of the plan
        power-down, and the benches printed only gate-source voltages
      - serious
      - The ibias switch is two NMOS in series with the upper gate on vin. The shifter's full-swing output
-       is cascoded. benches/oxide_stress.py prints the largest |VGS| and |VGD| of every MOS.
+       is cascoded. benches/oxide_stress.py prints the largest \|VGS\| and \|VGD\| of every MOS.
      - the six oxide rows above and shift_block
 
 Review of the changed plan
@@ -173,3 +173,51 @@ Review of the final plan
      - The plan now gives 2.1 to 2.6 V and vin - 2.1 to vin - 2.9 V. The oxide stays at or below 2.54 V
        on the bypass NMOS.
      - shift_block and wakeup oxide rows
+
+Review of the first cut
+-----------------------
+
+These cases were raised in a review of the first cut, which met every locked row at the three corners
+on the schematic, and the last one came from the crossing corners. They concern what the three corners
+and the one typical mismatch run could not show. Each is covered by the whole sign-off run with the
+drawn core, or by the crossing corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The shifter latch powers up in power-down while vin rises first only because 13.5 fF to vin lifts
+       latch_r first. In silicon its mismatch decides too, and the capacitor may not outweigh it
+     - serious
+     - Run over mismatch. Every one of 20 samples at typical powers up in power-down, with vout at
+       0.057 V at most.
+     - row vin_first_off_mismatch (20 samples)
+   * - RC rests on the match of MRC's ten units to the replica, and only the typical corner without
+       mismatch was shown, so a mismatched pair of devices might move the nulling zero off the output pole
+     - minor
+     - Run over mismatch at 10 uA, where the output pole is lowest, with boost low and high. The worst
+       margins are 81.8 and 61.3 degrees on the extracted core.
+     - rows phase_margin_mismatch and phase_margin_boost_mismatch (20 samples each)
+   * - The regulation sweep reached its operating point through ngspice's transient fallback in 3 of 40
+       mismatch samples, which can leave a latch or a switch node floating
+     - minor
+     - The samples were examined one at a time and no floating node was found (see the design notes). The
+       fallback stays in the samples that need it (2 of 40 in the last run), and a slow load ramp that
+       solves no regulating operating point agrees with them to 0.01 mV.
+     - bench regulation_transient, row vout_accuracy_transient (20 samples at vin 1.8 and 3.6 V)
+   * - The design notes called psrr_100k out of reach within the quiescent limit. That holds for a tail
+       fixed at 2 uA with 100 uA of load, and not for a tail that grows with the load
+     - minor
+     - The claim is now stated for the fixed tail. A load-adaptive bias is later work of the
+       specification, and the stretch row stays unmet at 11.0 dB.
+     - stretch row psrr_100k, signoff/pending
+   * - At slow transistors, 85 C and vin 3.6 V the shifter's low latch node rests on junction leakage at
+       0.48 V, and a pd edge puts 3.38 V across the hold device and 3.36 V across the pg pull-up
+     - serious
+     - Two 0.3/30 um keepers from vin hold the low node where its cascode conducts: 3.14 V and 3.02 V.
+     - rows shift_oxide_vgs_hot, shift_oxide_vgd_hot, wakeup_oxide_vgs_hot and wakeup_oxide_vgd_hot,
+       and benches/crossings_results.md

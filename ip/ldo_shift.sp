@@ -66,6 +66,12 @@ Xn_set_l foot_l pd vss vss sg13_hv_nmos w=4u l=0.5u ng=1
 Xn_set_r foot_r pd_b vss vss sg13_hv_nmos w=4u l=0.5u ng=1
 * 13.5 fF to vin, lifts latch_r first while vin ramps, so the latch powers up in power-down
 Xcap_latch vin latch_r cap_cmim w=3u l=3u
+* 0.3u/30u pair, keepers from vin at a tenth of the tap stack's current
+* At ss, 85 C and 3.6 V the cascode's drain junction leaked more than the off hold device gave
+* back, so the low node rested at 0.48 V, 3.1 V below vin, and a pd edge kicked it to 3.38 V.
+* The keepers hold it where its cascode conducts, about a threshold above bias_p.
+Xp_keep_l pgup_b tap1 vin vin sg13_hv_pmos w=0.3u l=30u ng=1
+Xp_keep_r latch_r tap1 vin vin sg13_hv_pmos w=0.3u l=30u ng=1
 
 * en_hv driver
 * 2u/0.5u, outside the latch, so sized for the edge into the 10u/1u switch gate

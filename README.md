@@ -23,39 +23,63 @@ replica, so that its resistance tracks 1/gm6 over supply, temperature and proces
 
 ## Results
 
-All figures are schematic (transistor-level ngspice with estimated wire loads), from the whole sign-off
-run `make signoff` (signoff run signoff/nitidrail.toml) of this revision. Each value is the worst over the
-row's corners and conditions, and the corner column names where it occurred. No figure is extracted or from
-a model yet.
+The figures come from the whole sign-off run `make signoff` of this revision, which runs
+`signoff run signoff/ldo_core.toml` and then `signoff run signoff/nitidrail.toml`. In the whole circuit the
+layout core ldo_core (ldo_ea, ldo_comp and ldo_divider) is simulated from its extracted layout, with
+capacitance only, and the other blocks (ldo_bias, ldo_pass, ldo_shift, ldo_cout and the sequencer's
+buffers) from their schematics with estimated wire loads. Those figures are marked "extracted core".
+signoff's own table calls such mixed figures "on the schematic", since part of the circuit is
+schematic. The block benches ea_block and comp_block simulate the schematic of their drawn block, now
+without wire loads, and are marked "schematic". Each value is the worst over the row's corners and
+conditions, and the corner column names where it occurred. No figure is from a model yet.
+
+### Drawn core
 
 | Figure | Limit | Value | Worst at | View |
 |---|---|---|---|---|
-| Vout error, 10 to 500 uA, vin 1.8 and 3.6 V (vout_accuracy) | at most 2.5 % | 0.036 % | slow, vin 1.8 V | schematic |
-| The same over 20 mismatch samples (vout_accuracy_mismatch) | at most 2.5 % | 0.32 % | typical, vin 1.8 V | schematic |
-| Quiescent current, 10 uA load (iq) | at most 10 uA | 4.43 uA | typical | schematic |
-| Quiescent current, stretch (iq_stretch) | at most 5 uA | 4.43 uA | typical | schematic |
-| Phase margin at 10 and 500 uA (phase_margin) | at least 45 deg | 82.3 deg | slow, 10 uA | schematic |
-| Undershoot, 10 to 500 uA in 5 us (undershoot) | at most 200 mV | 49.9 mV | fast | schematic |
-| PSRR at 1 kHz, 100 uA (psrr_1k) | at least 40 dB | 50.2 dB | slow | schematic |
-| PSRR at 100 kHz, stretch (psrr_100k) | at least 25 dB | 11.0 dB, unmet | fast | schematic |
-| Power-down current (pd_current) | at most 200 nA | 18.0 nA | fast | schematic |
-| Wake-up to Vout within 2 % (wakeup_settle) | at most 20 us | 6.28 us | slow | schematic |
-| Wake-up to ready (wakeup_ready) | at most 20 us | 13.26 us | slow | schematic |
-| Vout after wake-up with the sequencer (function_typical) | 1.17 to 1.23 V | 1.2001 V | typical | schematic |
-| The same at every corner (function) | 1.17 to 1.23 V | 1.2004 V | slow | schematic |
+| DRC of ldo_core (kit's KLayout deck) | no violation | 0 violations | | layout |
+| LVS of ldo_core | match | 46 devices and 11 ports match | | layout |
+| Phase margin at 10 and 500 uA, pass device and 50 pF as schematic (core_phase_margin) | at least 45 deg | 82.1 deg | slow, 10 uA | extracted |
+| Area of ldo_core (137.5 by 94.1 um) | recorded | 12,934 um2 | | layout |
+| LU.b and wide-line spacing, measured by layout/kit_rules.py (kit_rule_violations) | no violation | 0, from the stand-in test; the row itself is open, see signoff/pending | | layout |
+
+### Whole circuit
+
+| Figure | Limit | Value | Worst at | View |
+|---|---|---|---|---|
+| Vout error, 10 to 500 uA, vin 1.8 and 3.6 V (vout_accuracy) | at most 2.5 % | 0.036 % | slow, vin 1.8 V | extracted core |
+| The same over 20 mismatch samples (vout_accuracy_mismatch) | at most 2.5 % | 0.28 % | typical, vin 1.8 V | extracted core |
+| The same after a slow load ramp, 20 samples (vout_accuracy_transient) | at most 2.5 % | 0.28 % | typical, vin 1.8 V | extracted core |
+| Quiescent current, 10 uA load (iq) | at most 10 uA | 4.43 uA | typical | extracted core |
+| Quiescent current, stretch (iq_stretch) | at most 5 uA | 4.43 uA | typical | extracted core |
+| Phase margin at 10 and 500 uA (phase_margin) | at least 45 deg | 82.1 deg | slow, 10 uA | extracted core |
+| Phase margin at 10 uA over 20 mismatch samples (phase_margin_mismatch) | at least 45 deg | 81.8 deg | typical | extracted core |
+| Phase margin with boost held high, 10 and 100 uA (phase_margin_boost) | at least 45 deg | 60.1 deg | fast, 10 uA | extracted core |
+| The same at 10 uA over 20 mismatch samples (phase_margin_boost_mismatch) | at least 45 deg | 61.3 deg | typical | extracted core |
+| Undershoot, 10 to 500 uA in 5 us (undershoot) | at most 200 mV | 49.9 mV | fast | extracted core |
+| PSRR at 1 kHz, 100 uA (psrr_1k) | at least 40 dB | 50.2 dB | slow | extracted core |
+| PSRR at 100 kHz, stretch (psrr_100k) | at least 25 dB | 11.0 dB, unmet | fast | extracted core |
+| Power-down current (pd_current) | at most 200 nA | 19.1 nA | fast | extracted core |
+| Wake-up to Vout within 2 % (wakeup_settle) | at most 20 us | 6.27 us | slow | extracted core |
+| Wake-up to ready (wakeup_ready) | at most 20 us | 13.26 us | slow | extracted core |
+| Vout after wake-up with the sequencer (function_typical) | 1.17 to 1.23 V | 1.2001 V | typical | extracted core |
+| The same at every corner (function) | 1.17 to 1.23 V | 1.2004 V | slow | extracted core |
+| Wake-up peak of vout (wakeup_peak) | at most 1.32 V | 1.2009 V | slow | extracted core |
+| Largest VGS or VGD, all devices but the pass device, in wake-up, power-down, vin first and the shifter bench | at most 3.3 V | 3.23 V | fast, shifter bench | extracted core |
+| The same in the shifter bench and wake-up at slow, 85 C, vin 3.6 V, vddl 1.32 V (four rows ending in _hot) | at most 3.3 V | 3.14 V | shifter bench | extracted core |
+| vout while vin rises before vddl (vin_first_off) | at most 0.1 V | 0.056 V | fast | extracted core |
+| The same over 20 mismatch samples (vin_first_off_mismatch) | at most 0.1 V | 0.057 V | typical | extracted core |
+| MRC current limit (comp_current_limit) | at least 4 uA | 6.07 uA | slow, vin 1.8 V | schematic |
+| Pair tail node (ea_tail_headroom) | at least 0.2 V | 0.286 V | slow | schematic |
+| Peak of vout after vddl drops for 2 us while enabled (vddl_dip_peak) | at most 1.32 V | 1.72 V, unmet | typical | extracted core |
+| Largest VGS or VGD while vddl drops (vddl_dip oxide rows) | at most 3.3 V | 3.60 V, unmet | fast | extracted core |
 | Model against transistor undershoot (model_undershoot) | at most 1.0 | not built | | |
 | Sequencer bench, reset test and flow (five rows) | 0 failures, no negative slack | not built | | |
-| Phase margin with boost held high, 10 and 100 uA (phase_margin_boost) | at least 45 deg | 60.3 deg | fast, 10 uA | schematic |
-| Wake-up peak of vout (wakeup_peak) | at most 1.32 V | 1.2009 V | slow | schematic |
-| Largest VGS or VGD, all devices but the pass device, in wake-up, power-down, vin first and the shifter bench | at most 3.3 V | 3.23 V | fast, shifter bench | schematic |
-| vout while vin rises before vddl (vin_first_off) | at most 0.1 V | 0.052 V | fast | schematic |
-| MRC current limit (comp_current_limit) | at least 4 uA | 6.14 uA | slow, vin 1.8 V | schematic |
-| Pair tail node (ea_tail_headroom) | at least 0.2 V | 0.286 V | slow | schematic |
-| Peak of vout after vddl drops for 2 us while enabled (vddl_dip_peak) | at most 1.32 V | 1.67 V, unmet | typical | schematic |
-| Largest VGS or VGD while vddl drops (vddl_dip oxide rows) | at most 3.3 V | 3.60 V, unmet | fast | schematic |
 
-The open items, with their reasons, are in signoff/pending, which CI prints. The main curves at the
-typical corner are in doc/plots (wake-up, loop gain, load step), drawn by `make plots` from the same run.
+The open items, with their reasons, are in signoff/pending, which CI prints. The results of the
+crossing corners (`make crossings`, outside CI) are in benches/crossings_results.md. The main curves at
+the typical corner are in doc/plots (wake-up, loop gain, load step), drawn by `make plots` from the same
+run, together with a picture of the drawn core.
 
 ## Commands
 
@@ -66,14 +90,17 @@ On a fresh machine, from the project's root:
 | `make wakeup` | builds the sequencer library and runs the whole-circuit wake-up at the typical corner, printing its figures |
 | `make test` | runs the tests (measurement scripts, sequencer co-simulation) |
 
-`bash .ci/run` installs what the project needs, builds everything, runs the whole sign-off and then the
-tests. `make bench BENCH=loop CORNER=slow` runs one bench at one corner, `make gmid` extracts the gm/ID
-tables into build/gmid, and `make signoff` runs every row at every corner.
+`bash .ci/run` installs what the project needs, builds everything, runs the whole sign-off of both
+configurations and then the tests. `make bench BENCH=loop CORNER=slow` runs one bench at one corner,
+`make gmid` extracts the gm/ID tables into build/gmid, `make layout` draws the core into
+build/gds/ldo_core.gds, `make signoff` runs every row at every corner, and `make crossings` runs each
+block's shortest bench at the crossing corners of benches/crossings.toml and rewrites
+benches/crossings_results.md.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45
-with the kit's OSDI models, Verilator and the IHP SG13G2 PDK under PDK_ROOT. Only a run whose last
-line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending.
+with the kit's OSDI models, Verilator, KLayout, Magic, Netgen and the IHP SG13G2 PDK under PDK_ROOT.
+The layout script uses gdstk and the klayout module from PyPI. Only a run whose last line is SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Layout of the repository
 
@@ -81,8 +108,9 @@ signoff/pending.
 |---|---|
 | ip/ | one SPICE subcircuit per block, and the levels above them (ldo_core, nitidrail_analog, nitidrail) |
 | rtl/ | the wake-up sequencer, its d_cosim wrapper and the script that builds the Verilator library |
-| benches/ | the ngspice benches and the oxide stress script |
+| benches/ | the ngspice benches, the oxide stress script and the crossing corners |
+| layout/ | the layout script of ldo_core and the project's own check of two kit rules |
 | sizing/ | gm/ID extraction of the hv devices |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | architecture, design review, design notes |
-| tests/ | pytest tests and their input cases |
+| tests/ | pytest tests, their input cases and the planted faults |
