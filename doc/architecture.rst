@@ -43,7 +43,7 @@ ldo_bias           NMOS diode for ibias, mirror legs for the tail and the       
                    the ibias switch as two series NMOS (upper gate on vin,
                    lower gate on en_hv), and a pull-down of the mirror gate
                    line driven by gl_pd
-ldo_ea             NMOS pair 50/2 um a side as five 10/2 um units, NMOS        gm1 about 25 uS at 1 uA a
+ldo_ea             NMOS pair 50/2 um a side as four 12.5/2 um units, NMOS      gm1 about 25 uS at 1 uA a
                    cascodes 10/1 um on both pair drains with their gates on    side
                    vin, PMOS mirror 4/4 um on vin, dummies at each row end
 ldo_comp           CC as two 5 pF cap_cmim between pg and x, MRC (ten 1/3 um   CC 10 pF, RC about 22 kOhm
@@ -129,7 +129,8 @@ Layout core
 -----------
 
 ldo_core holds ldo_ea, ldo_comp and ldo_divider and is drawn by layout/ldo_core.py, which places the
-kit's PCells and wires them itself. The cell is 137.5 by 94.1 um (12,934 um2). The two 5 pF MIM plates
+kit's PCells and wires them itself. The cell is about 137.5 by 94.1 um, and signoff measures its area
+on the GDS as 12,934 um2. The two 5 pF MIM plates
 of CC lie side by side along the top, their top plates joined on TopMetal1 and taken down to pg, their
 bottom plates joined on Metal5 and taken down to x. The transistors lie in one band below them, and the
 divider runs along the bottom edge.
@@ -137,13 +138,16 @@ divider runs along the bottom edge.
 =================  =========================================================================================
 Group              Arrangement
 =================  =========================================================================================
-Input pair         ten 10/2 um units in the order ABBAABBAAB (A on vfb), neighbours sharing a diffusion,
-                   a dummy at each end, centroids 0.24 um apart
+Input pair         eight 12.5/2 um units in the order ABBAABBA (A on vfb), neighbours sharing a diffusion,
+                   a dummy at each end; both centroids lie at the row's middle and each side has two
+                   drains facing each way
 Cascodes, mirror   the two cascodes between dummies beside the pair, the 4/4 um mirror between dummies in
                    its own n-well on vin
 MRC and replica    ten 1/3 um MRC units with the replica in the middle and a dummy at each end, in one
                    n-well on vout that also holds the bypass PMOS
 Divider            six 1 by 135 um rhigh units side by side along x, a dummy tied to vss at each end
+Bypass             the 4/0.5 um NMOS and the 1 by 13.5 um rhigh at the right end of the NMOS band, the
+                   4/0.5 um PMOS in the MRC well
 Ties               substrate ties along both sides of the NMOS band and below the divider, 1 um wide
                    n-well ties in both wells, every N+ area within 20 um of a substrate tie (LU.b)
 =================  =========================================================================================
@@ -157,7 +161,9 @@ Verification
 signoff/nitidrail.toml includes the locked limits (kind models, corners typical, slow and fast) and
 names the leaf blocks as cells, with ldo_core in place of its three children, so that the whole circuit
 simulates the core from its extracted layout. signoff/ldo_core.toml (kind analog) holds the drawn core
-to DRC and LVS and runs the loop bench as core_loop on it. Each bench is a plain deck under benches/.
+to DRC and LVS and runs the loop bench as core_loop on it. Each bench is a plain deck under benches/,
+except kit_rules, which runs a script on the GDS. The model's bench and the sequencer's bench, reset test
+and flow are not built yet and are listed in signoff/pending.
 
 ====================  ===================================================================================
 Bench                 What it does

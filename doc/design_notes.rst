@@ -225,20 +225,40 @@ sample at a time in scratch copies of the run decks:
   held by picoamperes (the shifter's stacks and the switch nodes of the bias block) rather than to a
   node that floats in the solution, and no circuit change was found that removes it.
 
-The fallback stays in the runs that need it. In the last whole run, with the extracted core and the
-shifter keepers, regulation samples 4 and 15 (typical, vin 1.8 V) use it. The bench
-regulation_transient checks them without solving a regulating operating point: vin ramps up in 20 us
-from 0 V, the regulator settles for 280 us at 10 uA, and the load ramps to 500 uA over 1 ms. Its settled
-values agree with the DC sweep to 0.01 mV in both samples (sample 4: 1.20146 and 1.20135 V from the
-sweep, 1.20145 and 1.20135 V from the transient; sample 15: 1.20063 and 1.20052 V against 1.20062 and
-1.20052 V). The row vout_accuracy_transient holds all 40 samples to the same limit as the sweep.
+The fallback stays in the runs that need it. In the last whole run (signoff run of
+signoff/nitidrail.toml, extracted core with the four-unit pair), regulation samples 1, 13, 16 and 18
+(typical, vin 1.8 V) use it; the set of samples moves whenever a device of the mismatch draw changes.
+The bench regulation_transient checks them without solving a regulating operating point: vin ramps up
+in 20 us from 0 V, the regulator settles for 280 us at 10 uA, and the load ramps to 500 uA over 1 ms.
+Its vout error agrees with the DC sweep's to within 0.0002 % (about 2 uV) in all four samples: 0.16689
+against 0.16675 % (sample 1), 0.13991 against 0.14008 % (13), 0.09622 against 0.09642 % (16) and
+0.18356 against 0.18342 % (18), sweep first. The row vout_accuracy_transient holds all 40 samples to the same limit as the sweep.
+
+The crossing corners (`make crossings`, last run after the four-unit pair, extracted core) fall back
+to the transient operating point in seven runs, listed in benches/crossings_results.md: regulation at
+slow_cold_high_supply and fast_cold_low_supply (vin 1.8 V), and loop (three conditions), loadstep
+and quiescent at fast_cold_low_supply. For the two regulation runs, regulation_transient was run at the
+same corners (signoff sim benches/crossings.toml regulation_transient, vin 1.8 V, no mismatch) and
+agrees with the sweep to about 3 uV: 0.03576 against 0.0355 % and 0.02972 against 0.02958 %, sweep
+first. The loop, loadstep and quiescent figures at fast_cold_low_supply were not compared with a long
+transient; they lie next to those of fast_cold_high_supply, which solved its operating point (phase
+margin at 10 uA 83.0 against 84.1 degrees, boosted 62.0 against 61.9, quiescent current 4.619 against
+4.621 uA).
 
 Drawn core
 ----------
 
-Drawing ldo_core changed no size. The pair became ten 10/2 um units and MRC ten 1/3 um units, written
-out in the schematic as the layout has them, each row with a dummy at each end, and the estimated wire
-loads of ldo_ea, ldo_comp and ldo_divider were removed, since the extraction now gives the real ones
-(359 fF of wiring in all). With five units a side in one row the two centroids of the pair cannot
-coincide, and they lie about 0.24 um apart in the order ABBAABBAAB. The extracted core moved the
-worst phase margin from 82.3 to 82.1 degrees and the boosted one from 60.3 to 60.1 degrees.
+Drawing ldo_core changed no size. MRC became ten 1/3 um units, written out in the schematic as the
+layout has them, each row with a dummy at each end, and the estimated wire loads of ldo_ea, ldo_comp
+and ldo_divider were removed, since the extraction now gives the real ones (357 fF of wiring in all).
+The extracted core moved the worst phase margin from 82.3 to 82.1 degrees and the boosted one from
+60.3 to 60.1 degrees.
+
+The input pair was first drawn as ten 10/2 um units in the order ABBAABBAAB. The review of the changed
+plan showed that it was not common-centroid: with five units a side in one row the two centroids lie
+0.48 um apart at the 2.38 um gate pitch (the plan had said 0.24 um), and the drains did not face each
+way equally, so a gradient along the row would have given an offset. Fix: four 12.5/2 um units a side
+(50 um as before) in the order ABBAABBA, a dummy at each end sharing the outer vfb-side drain. Both
+centroids now lie at the row's middle. The changed core matched in LVS (44 devices, 11 ports), stayed
+DRC clean, gave core_phase_margin 82.07 degrees worst (slow, 10 uA, extracted) and ea_tail_headroom
+0.286 V at slow (schematic).

@@ -194,20 +194,20 @@ drawn core, or by the crossing corners.
        latch_r first. In silicon its mismatch decides too, and the capacitor may not outweigh it
      - serious
      - Run over mismatch. Every one of 20 samples at typical powers up in power-down, with vout at
-       0.057 V at most.
+       0.067 V at most in the last whole run.
      - row vin_first_off_mismatch (20 samples)
    * - RC rests on the match of MRC's ten units to the replica, and only the typical corner without
        mismatch was shown, so a mismatched pair of devices might move the nulling zero off the output pole
      - minor
      - Run over mismatch at 10 uA, where the output pole is lowest, with boost low and high. The worst
-       margins are 81.8 and 61.3 degrees on the extracted core.
+       margins are 82.3 and 61.1 degrees on the extracted core in the last whole run.
      - rows phase_margin_mismatch and phase_margin_boost_mismatch (20 samples each)
    * - The regulation sweep reached its operating point through ngspice's transient fallback in 3 of 40
        mismatch samples, which can leave a latch or a switch node floating
      - minor
      - The samples were examined one at a time and no floating node was found (see the design notes). The
-       fallback stays in the samples that need it (2 of 40 in the last run), and a slow load ramp that
-       solves no regulating operating point agrees with them to 0.01 mV.
+       fallback stays in the samples that need it (4 of 40 in the last whole run), and a slow load ramp
+       that solves no regulating operating point agrees with them to about 2 uV.
      - bench regulation_transient, row vout_accuracy_transient (20 samples at vin 1.8 and 3.6 V)
    * - The design notes called psrr_100k out of reach within the quiescent limit. That holds for a tail
        fixed at 2 uA with 100 uA of load, and not for a tail that grows with the load
@@ -221,3 +221,59 @@ drawn core, or by the crossing corners.
      - Two 0.3/30 um keepers from vin hold the low node where its cascode conducts: 3.14 V and 3.02 V.
      - rows shift_oxide_vgs_hot, shift_oxide_vgd_hot, wakeup_oxide_vgs_hot and wakeup_oxide_vgd_hot,
        and benches/crossings_results.md
+
+Review of the changed plan
+--------------------------
+
+The plan as changed by this work (the shifter's keepers, the drawn core and the bench list) was
+reviewed by a reviewer who had no part in it and read only the specification and doc/architecture.rst.
+The reviewer worked the cases by hand and with small ngspice decks of its own on the kit's models.
+No serious fault was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The input pair in the order ABBAABBAAB is not common-centroid. Its centroids lie 0.48 um apart at
+       the 2.38 um gate pitch, not 0.24 um as the plan said, and the drain orientation is unbalanced.
+       Five units a side can never be common-centroid
+     - minor
+     - Fixed. Each side is now four 12.5/2 um units (50 um, as before) in the order ABBAABBA between
+       two dummies, so both centroids lie at the row's middle and each side has two drains facing each
+       way. Runs of the changed core: LVS of ldo_core matched 44 devices and 11 ports, DRC clean,
+       core_phase_margin 82.07 degrees worst (slow, 10 uA, extracted), row ea_tail_headroom 0.286 V at
+       slow on the schematic (signoff sim ea_block)
+     - LVS of ldo_core, row core_phase_margin, row vout_accuracy_mismatch
+   * - The area 12,934 um2 does not equal 137.5 by 94.1 um
+     - minor
+     - The width and height are rounded. The area is the figure that signoff measures on the GDS, and
+       the plan now says so.
+     - figure ldo_core.area_um2 of signoff/ldo_core.toml
+   * - The layout table leaves out the bypass NMOS and the 20 kOhm of rhigh in series with the
+       transmission gate, so their LU.b distance cannot be judged from the plan
+     - minor
+     - Both are drawn at the right end of the NMOS band, between its substrate ties, and the plan's
+       table now lists them.
+     - LVS of ldo_core, tests/test_kit_rules.py on the core's GDS (LU.b)
+   * - The keepers' 30 um length lies outside the model's stated length range
+     - minor
+     - No change. The reviewer's runs of one 0.3/30 um device against three 0.3/10 um in series agreed
+       within 3 to 5 % at tt 27 C, ss -20 C and ff 85 C, and the shifter already uses longer devices.
+     - rows shift_oxide_vgs_hot and shift_powerdown_current
+   * - With vddl at 0 V the latch's power-down default must outweigh both keepers, at picoamperes, and
+       the 10 us vin_first ramp may be too short to show which side wins
+     - minor
+     - No change. The default comes from the 4/0.5 um default stack, whose gate follows bias_p, and
+       each keeper carries at most about 2.4 nA (the reviewer's figure). vin_first keeps vout at
+       0.056 V at most at the three corners, 0.067 V over 20 samples and 0.080 V at the eight crossing
+       corners (slow transistors with fast passives), with the keepers in place. A start from the wrong latch state with vddl at 0 V was not run.
+     - rows vin_first_off and vin_first_off_mismatch, benches/crossings_results.md
+   * - The bench table lists no bench for the model's agreement, the sequencer's own bench, its reset
+       test or its flow
+     - minor
+     - These are not built yet and stand in signoff/pending. The plan now says so.
+     - signoff/pending

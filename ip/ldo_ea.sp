@@ -2,21 +2,21 @@
 
 .subckt ldo_ea vin vss vref vfb pg tail
 * input pair at 1 uA a side: IC 0.15, gm/ID 25, gm1 25 uS at tt (28.8 uS at ss), VGS 0.54 V
-* each side is 50u/2u as five 10u/2u units, drawn in the common-centroid order ABBAABBAAB (A on vfb)
-xm1a d1 vfb tail vss sg13_hv_nmos w=10u l=2u ng=1
-xm1b d1 vfb tail vss sg13_hv_nmos w=10u l=2u ng=1
-xm1c d1 vfb tail vss sg13_hv_nmos w=10u l=2u ng=1
-xm1d d1 vfb tail vss sg13_hv_nmos w=10u l=2u ng=1
-xm1e d1 vfb tail vss sg13_hv_nmos w=10u l=2u ng=1
-xm2a d2 vref tail vss sg13_hv_nmos w=10u l=2u ng=1
-xm2b d2 vref tail vss sg13_hv_nmos w=10u l=2u ng=1
-xm2c d2 vref tail vss sg13_hv_nmos w=10u l=2u ng=1
-xm2d d2 vref tail vss sg13_hv_nmos w=10u l=2u ng=1
-xm2e d2 vref tail vss sg13_hv_nmos w=10u l=2u ng=1
+* each side is 50u/2u as four 12.5u/2u units, drawn in the common-centroid order ABBAABBA (A on vfb)
+* an even count a side gives both sides one centroid, with two drains facing each way
+* single 12.5u fingers make exactly 50u and keep the row within its place in the band
+xm1a d1 vfb tail vss sg13_hv_nmos w=12.5u l=2u ng=1
+xm1b d1 vfb tail vss sg13_hv_nmos w=12.5u l=2u ng=1
+xm1c d1 vfb tail vss sg13_hv_nmos w=12.5u l=2u ng=1
+xm1d d1 vfb tail vss sg13_hv_nmos w=12.5u l=2u ng=1
+xm2a d2 vref tail vss sg13_hv_nmos w=12.5u l=2u ng=1
+xm2b d2 vref tail vss sg13_hv_nmos w=12.5u l=2u ng=1
+xm2c d2 vref tail vss sg13_hv_nmos w=12.5u l=2u ng=1
+xm2d d2 vref tail vss sg13_hv_nmos w=12.5u l=2u ng=1
 
-* end dummies of the pair row, off, each sharing the outer drain beside it
-xmd1 d1 vss d1 vss sg13_hv_nmos w=10u l=2u ng=1
-xmd2 d2 vss d2 vss sg13_hv_nmos w=10u l=2u ng=1
+* end dummies of the pair row, off, each sharing the outer drain (d1) of the A unit beside it
+xmd1 d1 vss d1 vss sg13_hv_nmos w=12.5u l=2u ng=1
+xmd2 d1 vss d1 vss sg13_hv_nmos w=12.5u l=2u ng=1
 
 * cascodes with their gates on vin keep the pair drains below vin - 0.7 V, so that the pair sees
 * under 3.3 V from gate to drain in power-down, when vfb is at 0 V and the mirror side floats to vin

@@ -188,28 +188,29 @@ def draw():
     # lay the substrate rails
     y0 = 18.95
     tap("ptap1", 0.5, y0 - 1.35, 137.5, y0 - 0.75)
-    rail = y0 + 10.75
+    rail = y0 + 13.25
     tap("ptap1", 1.0, rail, 40.5, rail + 0.6)
     rect("Metal1", 0.6, y0 - 1.2, 1.4, rail + 0.5)
 
     # Cover the whole band with one thick-oxide area. Separate units would leave gaps under the
     # 0.86 um ThickGateOx spacing.
     rect("ThickGateOx", 0.2, y0 - 1.7, 118.2, y0 + 11.7)
+    rect("ThickGateOx", 0.2, y0 - 1.7, 41.0, rail + 0.95)
     rect("ThickGateOx", 0.2, y0 - 1.7, 137.8, y0 - 0.4)
 
-    # place the input pair ABBAABBAAB between two dummies, then the cascodes
+    # place the input pair ABBAABBA between two dummies, then the cascodes
     units = [("d1", "vss", "d1")]
-    for k, name in enumerate("ABBAABBAAB"):
+    for k, name in enumerate("ABBAABBA"):
         gate, drain = ("vfb", "d1") if name == "A" else ("vref", "d2")
         units.append((drain, gate, "tail") if k % 2 == 0 else ("tail", gate, drain))
-    units.append(("d2", "vss", "d2"))
-    pair = Row("nmosHV", 10, 2, 2.0, y0, units)
+    units.append(("d1", "vss", "d1"))
+    pair = Row("nmosHV", 12.5, 2, 2.0, y0, units)
     cascode = Row("nmosHV", 10, 1, 31.6, y0, [("vss", "vss", "vss"), ("d1", "vin", "mir"),
                                                 ("pg", "vin", "d2"), ("vss", "vss", "vss")])
     vfb_y = pair.gate_bus("vfb")
     vref_y = pair.gate_bus("vref", side=-1)
     cascode_gate_y = cascode.gate_bus("vin")
-    for row, k in [(pair, 0), (pair, 11), (cascode, 0), (cascode, 3)]:
+    for row, k in [(pair, 0), (pair, 9), (cascode, 0), (cascode, 3)]:
         row.tie(k, rail + 0.3, column="both" if row is cascode else None)
     bus("tail", y0 + 1.0, [pair])
     bus("d1", y0 + 3.0, [pair, cascode])
@@ -301,9 +302,9 @@ def draw():
 
     # label the ports
     via(10.0, vfb_y, "Metal1", "Metal3")
-    pin("vfb", 10.0, vfb_y, y0 + 13.2)
-    riser(14.0, vref_y, y0 + 14.6, lower="Metal1", upper="Metal3")
-    pin("vref", 14.0, y0 + 12.0, y0 + 14.6)
+    pin("vfb", 10.0, vfb_y, y0 + 14.0)
+    riser(14.0, vref_y, y0 + 15.6, lower="Metal1", upper="Metal3")
+    pin("vref", 14.0, y0 + 12.0, y0 + 15.6)
     riser(18.0, y0 + 1.0, y0 + 13.2, upper="Metal3")
     pin("tail", 18.0, y0 + 12.0, y0 + 13.2)
     riser(1.0, y0 + 5.0, y0 + 13.2, lower="Metal1", upper="Metal3")

@@ -38,7 +38,7 @@ conditions, and the corner column names where it occurred. No figure is from a m
 | Figure | Limit | Value | Worst at | View |
 |---|---|---|---|---|
 | DRC of ldo_core (kit's KLayout deck) | no violation | 0 violations | | layout |
-| LVS of ldo_core | match | 46 devices and 11 ports match | | layout |
+| LVS of ldo_core | match | 44 devices and 11 ports match | | layout |
 | Phase margin at 10 and 500 uA, pass device and 50 pF as schematic (core_phase_margin) | at least 45 deg | 82.1 deg | slow, 10 uA | extracted |
 | Area of ldo_core (137.5 by 94.1 um) | recorded | 12,934 um2 | | layout |
 | LU.b and wide-line spacing, measured by layout/kit_rules.py (kit_rule_violations) | no violation | 0, from the stand-in test; the row itself is open, see signoff/pending | | layout |
@@ -48,14 +48,14 @@ conditions, and the corner column names where it occurred. No figure is from a m
 | Figure | Limit | Value | Worst at | View |
 |---|---|---|---|---|
 | Vout error, 10 to 500 uA, vin 1.8 and 3.6 V (vout_accuracy) | at most 2.5 % | 0.036 % | slow, vin 1.8 V | extracted core |
-| The same over 20 mismatch samples (vout_accuracy_mismatch) | at most 2.5 % | 0.28 % | typical, vin 1.8 V | extracted core |
-| The same after a slow load ramp, 20 samples (vout_accuracy_transient) | at most 2.5 % | 0.28 % | typical, vin 1.8 V | extracted core |
+| The same over 20 mismatch samples (vout_accuracy_mismatch) | at most 2.5 % | 0.29 % | typical, vin 1.8 V | extracted core |
+| The same after a slow load ramp, 20 samples (vout_accuracy_transient) | at most 2.5 % | 0.29 % | typical, vin 1.8 V | extracted core |
 | Quiescent current, 10 uA load (iq) | at most 10 uA | 4.43 uA | typical | extracted core |
 | Quiescent current, stretch (iq_stretch) | at most 5 uA | 4.43 uA | typical | extracted core |
 | Phase margin at 10 and 500 uA (phase_margin) | at least 45 deg | 82.1 deg | slow, 10 uA | extracted core |
-| Phase margin at 10 uA over 20 mismatch samples (phase_margin_mismatch) | at least 45 deg | 81.8 deg | typical | extracted core |
+| Phase margin at 10 uA over 20 mismatch samples (phase_margin_mismatch) | at least 45 deg | 82.3 deg | typical | extracted core |
 | Phase margin with boost held high, 10 and 100 uA (phase_margin_boost) | at least 45 deg | 60.1 deg | fast, 10 uA | extracted core |
-| The same at 10 uA over 20 mismatch samples (phase_margin_boost_mismatch) | at least 45 deg | 61.3 deg | typical | extracted core |
+| The same at 10 uA over 20 mismatch samples (phase_margin_boost_mismatch) | at least 45 deg | 61.1 deg | typical | extracted core |
 | Undershoot, 10 to 500 uA in 5 us (undershoot) | at most 200 mV | 49.9 mV | fast | extracted core |
 | PSRR at 1 kHz, 100 uA (psrr_1k) | at least 40 dB | 50.2 dB | slow | extracted core |
 | PSRR at 100 kHz, stretch (psrr_100k) | at least 25 dB | 11.0 dB, unmet | fast | extracted core |
@@ -68,7 +68,7 @@ conditions, and the corner column names where it occurred. No figure is from a m
 | Largest VGS or VGD, all devices but the pass device, in wake-up, power-down, vin first and the shifter bench | at most 3.3 V | 3.23 V | fast, shifter bench | extracted core |
 | The same in the shifter bench and wake-up at slow, 85 C, vin 3.6 V, vddl 1.32 V (four rows ending in _hot) | at most 3.3 V | 3.14 V | shifter bench | extracted core |
 | vout while vin rises before vddl (vin_first_off) | at most 0.1 V | 0.056 V | fast | extracted core |
-| The same over 20 mismatch samples (vin_first_off_mismatch) | at most 0.1 V | 0.057 V | typical | extracted core |
+| The same over 20 mismatch samples (vin_first_off_mismatch) | at most 0.1 V | 0.067 V | typical | extracted core |
 | MRC current limit (comp_current_limit) | at least 4 uA | 6.07 uA | slow, vin 1.8 V | schematic |
 | Pair tail node (ea_tail_headroom) | at least 0.2 V | 0.286 V | slow | schematic |
 | Peak of vout after vddl drops for 2 us while enabled (vddl_dip_peak) | at most 1.32 V | 1.72 V, unmet | typical | extracted core |
