@@ -5,9 +5,9 @@ CORE_CONFIG := signoff/ldo_core.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all gmid seq layout wakeup bench signoff crossings test plots clean
+.PHONY: all gmid seq layout wakeup bench signoff crossings test plots clean sequencer-bench sequencer-reset sequencer-flow model burst
 
-all: gmid seq layout
+all: gmid seq layout model
 
 # gm/ID tables of the hv devices at the three corners
 gmid: build/gmid/summary.txt
@@ -20,6 +20,17 @@ seq: build/seq/ldo_sequencer_cosim.so
 
 build/seq/ldo_sequencer_cosim.so: rtl/ldo_sequencer.sv rtl/ldo_sequencer_cosim.sv rtl/build_cosim.sh
 	rtl/build_cosim.sh
+
+# Verilog-A model of the regulator for ngspice
+model: build/model/nitidrail.osdi
+
+build/model/nitidrail.osdi: model/nitidrail.va
+	mkdir -p build/model
+	openvaf model/nitidrail.va -o $@
+
+# 10 ms sensor burst on the model fitted at the typical corner, outside CI
+burst: model layout
+	$(PYTHON) benches/burst.py
 
 # Drawn core
 layout: build/gds/ldo_core.gds
@@ -43,6 +54,17 @@ signoff: all
 # Each block's shortest bench at the crossing corners, outside CI
 crossings: seq layout
 	$(PYTHON) benches/crossings.py
+
+# Sequencer testbench and reset test in Icarus
+sequencer-bench:
+	$(PYTHON) benches/sequencer_sim.py bench
+
+sequencer-reset:
+	$(PYTHON) benches/sequencer_sim.py reset
+
+# Sequencer through the stock OpenROAD flow, into build/sequencer/flow
+sequencer-flow:
+	bash flow/run.sh
 
 test: seq layout
 	$(PYTHON) -m pytest -q tests

@@ -4,6 +4,7 @@
 .include ../ip/ldo_pass.sp
 .include ../ip/ldo_bias.sp
 .include ../ip/ldo_shift.sp
+.include ../ip/ldo_por.sp
 .include ../ip/ldo_cout.sp
 .param iload=10u
 vvin vin 0 {vdd}
@@ -14,7 +15,7 @@ bload vout 0 i = {iload}*min(1, max(v(vout), 0)/0.3)
 * probe between the divider tap and the amplifier input, closed at DC
 vinject vfb vfb_div dc 0 ac 0
 iinject 0 vfb dc 0 ac 0
-xdut vin 0 vout vref ibias vddl pd boost vfb_div vfb gl_pd nitidrail_analog
+xdut vin 0 vout vref ibias vddl pd boost vfb_div vfb seq_reset nitidrail_analog
 
 .include loop_gain.inc
 .end

@@ -6,7 +6,7 @@ vvin vin 0 {vdd}
 * 10 uA load through an ammeter, tapered to zero below 0.3 V
 vmeas vout load 0
 bload load 0 i = 10u*min(1, max(v(load), 0)/0.3)
-xdut vin 0 vout vref ibias vddl pd boost vfb vfb gl_pd nitidrail_analog
+xdut vin 0 vout vref ibias vddl pd boost vfb vfb seq_reset nitidrail_analog
 
 .control
 set num_threads=1

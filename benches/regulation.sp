@@ -6,7 +6,7 @@ vvin vin 0 {vdd}
 * load control in amperes, tapered to zero below 0.3 V
 vctl ctl 0 dc 10u
 bload vout 0 i = v(ctl)*min(1, max(v(vout), 0)/0.3)
-xdut vin 0 vout vref ibias vddl pd boost vfb vfb gl_pd nitidrail_analog
+xdut vin 0 vout vref ibias vddl pd boost vfb vfb seq_reset nitidrail_analog
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ vvin vin 0 pwl(0 0 20u {vdd})
 * load held at 10 uA, then a 1 ms ramp to 500 uA, tapered to zero below 0.3 V
 vctl ctl 0 pwl(0 10u 300u 10u 1300u 500u 1500u 500u)
 bload vout 0 i = v(ctl)*min(1, max(v(vout), 0)/0.3)
-xdut vin 0 vout vref ibias vddl pd boost vfb vfb gl_pd nitidrail_analog
+xdut vin 0 vout vref ibias vddl pd boost vfb vfb seq_reset nitidrail_analog
 
 * The regulator settles for 280 us before the ramp. The settled ends cross-check the DC sweep of the
 * regulation bench without solving an operating point of the running regulator.

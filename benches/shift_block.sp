@@ -17,7 +17,7 @@ Rpd pd_src pd 1k
 Vboost boost_src vss PWL(0 {vddl} 4u {vddl} 4.005u 0 6u 0 6.005u {vddl})
 Rboost boost_src boost 1k
 
-Xdut vin_dut vddl_dut vss pd boost pgup_b en_hv gl_pd boost_hv boost_b ldo_shift
+Xdut vin_dut vddl_dut vss pd boost pgup_b en_hv gl_pd boost_hv boost_b vout vddl_low ldo_shift
 
 * pg pull-up, its drain held by an error amplifier stand-in
 Xpg_up pg pgup_b vin vin sg13_hv_pmos w=2u l=0.5u ng=1

@@ -42,7 +42,8 @@ ldo_bias           NMOS diode for ibias, mirror legs for the tail and the       
                    replica sink, a boost leg with a vddl-level series switch,   rsink 0.5 uA
                    the ibias switch as two series NMOS (upper gate on vin,
                    lower gate on en_hv), and a pull-down of the mirror gate
-                   line driven by gl_pd
+                   line driven by gl_pd (0.3/40 um, weaker than the 1 uA pin
+                   current)
 ldo_ea             NMOS pair 50/2 um a side as four 12.5/2 um units, NMOS      gm1 about 25 uS at 1 uA a
                    cascodes 10/1 um on both pair drains with their gates on    side
                    vin, PMOS mirror 4/4 um on vin, dummies at each row end
@@ -54,9 +55,13 @@ ldo_divider        six rhigh units of about 200 kOhm (1 um wide), one above    v
                    vfb and five below, and a dummy at each end
 ldo_pass           PMOS pass device 400/0.5 um in 40 fingers, PMOS pull-up     VSG 0.55 V at 11.5 uA,
                    of pg driven by pgup_b, NMOS discharge of vout from pd      0.8 V at 500 uA (tt)
-ldo_shift          vddl inverters, a cascoded hv latch with two keepers, and   a few nA from vin, 0.7 uA
+ldo_shift          vddl inverters, a cascoded hv latch with two keepers,       a few nA from vin, 0.7 uA
                    drivers that make pgup_b, en_hv and gl_pd from pd, and      more while boost is high
-                   boost_hv and boost_b from boost
+                   boost_hv and boost_b from boost, and a vddl-loss detector
+                   in the vout domain (vddl_low)
+ldo_por            vddl-domain power-on reset: a 120 fF capacitor charged      reset about 1 us after
+                   from vddl through a 0.3/20 um PMOS and emptied by           vddl returns
+                   vddl_low, an inverter, and seq_reset = gl_pd or por
 ldo_cout           50 pF as eight 6.25 pF cap_cmim, schematic only
 ldo_sequencer      SystemVerilog, run in ngspice by d_cosim and Verilator      see wake-up
 =================  ==========================================================  ==========================
@@ -74,6 +79,14 @@ en_hv   gate of the lower ibias switch          0 V                             
 gl_pd   gate of the mirror gate-line pull-down  vddl                               0 V, after en_hv has risen
 ======  ======================================  =================================  ==============================
 
+A sixth output, vddl_low, is vout while vddl is low and 0 V while vddl is up. It comes from a
+2/0.5 um PMOS (gate vddl, source and well on vout) against a 0.3/10 um NMOS (gate vddl), so it needs no
+bias and trips while vddl falls through 0.47 V (ss, -20 C) to 0.70 V (ff, 85 C), while the regulator
+still holds vout from vin. It clears en_q through a 1/0.5 um NMOS under a cascode on bias_p, and it
+empties ldo_por's capacitor. en_hv's driver from pd is 0.3/20 um and the en_hv default stack 0.5/4 um,
+so that en_hv falls slowly on entry into power-down and on a loss of vddl, after the gate line has
+started down, and its edge does not couple the ibias switch's middle node below 0 V.
+
 While boost is high and pd low, boost_hv is held by three NMOS diodes at about min(vin, 2.1 to 2.6 V),
 and boost_b is 0 V. While boost is low, or in power-down, boost_hv is 0 V and boost_b is at vddl. The
 shifter's PMOS cascodes take their gate bias (bias_p, vin - 2.1 V to vin - 2.9 V over the corners) from
@@ -85,9 +98,10 @@ cascode conducts and not where junction leakages balance.
 
 With vddl and pd both at 0 V (vin rising before vddl at first power-on), the shifter settles with
 pgup_b low and en_hv low, so the pg pull-up is on and ibias is open. gl_pd and the vout discharge are
-off then, since vddl is absent. If vddl is lost while enabled, the shifter falls back to power-down
-within about 1 us at vin of 3 V or more, and later or not at all at lower vin. The sequencer has no
-power-on reset of its own in the vddl domain, so vddl must be up, with pd high, before pd falls.
+off then, since vddl is absent. If vddl is lost while enabled, vddl_low rises with vout at once and
+clears en_q and the power-on reset's capacitor; the latch falls back to power-down within about 1 us at
+vin of 3 V or more, and later or not at all at lower vin. When vddl returns, ldo_por holds the sequencer
+in reset for about 1 us, so the regulator restarts with boost, whichever state the latch kept.
 
 Oxide voltages
 --------------
@@ -109,9 +123,12 @@ While pd is high, pg is pulled to vin, vout is discharged, ibias is opened and t
 grounded. The divider then has no voltage across it. When pd falls, the ibias switch closes before the
 gate-line pull-down lets go.
 
-The sequencer is reset asynchronously by gl_pd, which is high in power-down and falls only once the
-shifter has enabled the bias, so a first power-on in which the shifter starts in power-down also resets
-it. In reset, boost is high and ready is low. A two-stage
+The sequencer is reset asynchronously by seq_reset from ldo_por, which is gl_pd or por. gl_pd is high
+in power-down and falls only once the shifter has enabled the bias, so a first power-on in which the
+shifter starts in power-down also resets it. por is high for about 1 us after vddl returns from a loss
+that vddl_low saw, so a loss of vddl while enabled also restarts the sequence. pd raised for a short
+time in the middle of a wake-up raises gl_pd and so resets it too. In reset, boost is high and ready is
+low. A two-stage
 synchroniser releases the reset, a counter runs for 10 clock cycles, boost falls, and ready rises 2
 cycles later, 13 to 15 us after pd falls. Boost doubles the tail only.
 
@@ -162,8 +179,8 @@ signoff/nitidrail.toml includes the locked limits (kind models, corners typical,
 names the leaf blocks as cells, with ldo_core in place of its three children, so that the whole circuit
 simulates the core from its extracted layout. signoff/ldo_core.toml (kind analog) holds the drawn core
 to DRC and LVS and runs the loop bench as core_loop on it. Each bench is a plain deck under benches/,
-except kit_rules, which runs a script on the GDS. The model's bench and the sequencer's bench, reset test
-and flow are not built yet and are listed in signoff/pending.
+except kit_rules, which runs a script on the GDS, and the command benches model, sequencer_bench,
+sequencer_reset and sequencer_flow below.
 
 ====================  ===================================================================================
 Bench                 What it does
@@ -178,16 +195,23 @@ powerdown             whole circuit with the sequencer, pd high, end of a 20 us 
 wakeup                whole circuit with the sequencer and the clock, pd falls at 5 us, 100 uA load
 vin_first             whole circuit, vin ramps to the corner's value in 10 us with vddl, pd and clk at 0 V
 vddl_dip              whole circuit, enabled, vddl drops to 0 V for 2 us and comes back
+pd_glitch             whole circuit, pd high for 2 us in the middle of a wake-up and low again: boost of the
+                      second wake-up, vout peak, ready within 20 us of the second enable, oxide voltages
 comp_block            MRC resistance (AC into pg) and current limit (a fast fall of pg)
 ea_block              gm1, tail node and first-stage gain
 shift_block           levels, delays, order of en_hv and gl_pd, static current of the shifter
 kit_rules             layout/kit_rules.py on the core's GDS: LU.b and the wide-line spacing rules
+model                 command: block simulations through the corner's netlist, a fit of the Verilog-A
+                      model's parameters, and the 10 to 500 uA step on the transistors and on the model
+sequencer_bench       command: SystemVerilog testbench of the sequencer against a behavioural regulator
+sequencer_reset       command: Icarus reset test, fails on any unknown output from several starting states
+sequencer_flow        command: the kit's stock OpenROAD flow at the slow and fast Liberty sets
 ====================  ===================================================================================
 
 Benches feed the bias from vin through a 1 uA source whose compliance ends 0.1 V below vin, and the clock
 and pd through 1 kOhm with 5 ns edges. Every run uses ngspice's itl1=1000, and a transient fallback of
 the operating point runs for 300 us (optran), long enough for the regulator to settle. Loads taper to zero below 0.3 V. Steady-state benches drive boost
-low through 1 kOhm. The powerdown, wakeup, vin_first, vddl_dip and shift_block benches write their node
+low through 1 kOhm. The powerdown, wakeup, vin_first, vddl_dip, pd_glitch and shift_block benches write their node
 voltages, and benches/oxide_stress.py prints the largest \|VGS\| and \|VGD\| of every MOS in the circuit.
 The loop gain comes from two AC runs, one with a voltage and one with a current injected at the
 amplifier input (benches/loop_gain.inc), so that the divider's loading stays in place.

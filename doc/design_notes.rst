@@ -163,9 +163,51 @@ Three attempts are recorded (vddl_dip and whole sign-off runs):
    same fallbacks, and ready at 15.3 us (slow). A keeper on that node made the loop converge again, but the
    transient fallback then failed in 4 of the 40 mismatch samples. It was taken out.
 
-The peak stays open at 1.67 V (typical). A reset of the sequencer in the vddl domain, independent of the
-shifter's latch, is the remaining fix. The shifter's xn_sense also sees 3.60 V for about 0.3 us while
-vddl falls (fast), which needs en_q cleared or limited. Both stay open in signoff/pending.
+A reset of the sequencer in the vddl domain was then built, independent of the shifter's latch
+(ldo_por, fourth attempt). Its capacitor is emptied by vddl_low, a detector in the vout domain that
+rises with vout as soon as vddl is a threshold below it, and vddl_low also clears en_q, so that
+xn_sense no longer sees en_q at vin with its drain at 0 V. With the clear described below, vddl_dip
+meets every row at the three corners (last whole run, extracted core): peak 1.2011 V (typical),
+1.2073 V (slow) and 1.2010 V (fast), and the largest oxide voltage 3.27 V (fast).
+
+Entry into power-down from the enabled state
+--------------------------------------------
+
+The pd_glitch bench, the first to enter power-down from a running regulator, found 3.74 V on xmca of
+ldo_bias (fast). gl_pd pulled the mirror gate line down before en_hv fell, the ibias pin then lifted
+the switch's middle node ca, and en_hv's falling edge coupled ca below 0 V while xmca's gate sat on vin.
+The gate-line pull-down is now 0.3/40 um, weaker than the 1 uA pin current, and en_hv's driver from pd
+0.3/20 um, so en_hv falls after the line has started down. The en_hv default stack, which acts when
+vddl is lost, is 0.5/4 um for the same reason. pd_glitch now gives 3.23 V at fast (last whole run). Weaker default
+stacks (0.3/20, 0.3/8 and 1/2 um) and a weaker en_q pull-up each moved operating points to ngspice's
+transient fallback in more benches and were not kept.
+
+Clear of en_q on a loss of vddl
+-------------------------------
+
+The en_q clear is a 1/0.5 um NMOS gated by vddl_low under a cascode, and the cascode's gate was tried
+in four places (whole runs of scratch copies and signoff sim of vddl_dip, wakeup, powerdown and
+pd_glitch, extracted core):
+
+- On bias_p, the slow corner's whole-circuit benches fell back to the transient operating point.
+- On casc_gate, no bench fell back, but casc_gate falls with vddl, so en_q was cleared too late and
+  xn_sense saw 3.59 V (vddl_dip, fast).
+- On vout, the cascode itself saw 3.61 V from gate to drain in wake-up, where vout is still 0 V while
+  en_q is at vin (wakeup at slow, 85 C and 3.6 V).
+- On tap3, one diode above bias_p, the three corners met every row (3.27 V at fast), but at ss,
+  -20 C and 3.6 V (the crossing slow_cold_high_supply) the follower saw 3.33 V. The detector,
+  two 0.3/2 um devices, tripped only when vddl had fallen to 0.3 V, and tap3 sagged from 1.9 to
+  1.0 V while Xp_off drew on it, so the pull-up of en_q won back. A wider clear (4/0.5 um) made it
+  3.38 V, since the detector then drove more gate, and a gate on tap2 gave 3.32 V.
+- On bias_p again, with the detector ratioed (2/0.5 um PMOS against a 0.3/10 um NMOS), the detector
+  trips at vddl 0.47 V (ss, -20 C) and 0.70 V (ff, 85 C), and the follower sees 3.14 V at ss, -20 C
+  and 3.6 V and 3.27 V at the fast corner. This is kept. The slow corner's whole-circuit benches fall
+  back to the transient operating point, which is recorded below with its check.
+
+In the op-only decks of the slow wakeup run, the fallback came with a cascode gated from tap3 or
+bias_p, and also with no cascode at all, while a gate on vss or casc_gate converged. No node of the
+clear path floats in the transient's solution (en_q and q_off at 0 V in power-down), so this is the
+same loss of Newton's path as in the regulation sweep below, not a missing DC path.
 
 Level shifter first cut
 -----------------------
@@ -226,24 +268,33 @@ sample at a time in scratch copies of the run decks:
   node that floats in the solution, and no circuit change was found that removes it.
 
 The fallback stays in the runs that need it. In the last whole run (signoff run of
-signoff/nitidrail.toml, extracted core with the four-unit pair), regulation samples 1, 13, 16 and 18
-(typical, vin 1.8 V) use it; the set of samples moves whenever a device of the mismatch draw changes.
-The bench regulation_transient checks them without solving a regulating operating point: vin ramps up
-in 20 us from 0 V, the regulator settles for 280 us at 10 uA, and the load ramps to 500 uA over 1 ms.
-Its vout error agrees with the DC sweep's to within 0.0002 % (about 2 uV) in all four samples: 0.16689
-against 0.16675 % (sample 1), 0.13991 against 0.14008 % (13), 0.09622 against 0.09642 % (16) and
-0.18356 against 0.18342 % (18), sweep first. The row vout_accuracy_transient holds all 40 samples to the same limit as the sweep.
+signoff/nitidrail.toml with ldo_por, extracted core), regulation samples 1, 6, 7 and 12 (typical, vin
+1.8 V) and loop samples 10 and 19 (typical, 10 uA, with and without boost) use it; the set of samples
+moves whenever a device of the mismatch draw changes. The bench regulation_transient checks the
+regulation samples without solving a regulating operating point: vin ramps up in 20 us from 0 V, the
+regulator settles for 280 us at 10 uA, and the load ramps to 500 uA over 1 ms. Its vout error agrees
+with the DC sweep's to within 0.0003 % (about 3 uV): 0.16689 against 0.16675 % (sample 1), 0.28138
+against 0.28117 % (6), 0.04638 against 0.04658 % (7) and 0.04037 against 0.04017 % (12), sweep first.
+The row vout_accuracy_transient holds all 40 samples to the same limit as the sweep. The loop samples
+were run again with a transient fallback of 3 ms in place of 300 us (signoff sim of a scratch copy of
+the configuration, loop at typical), and gave the same phase margins to 0.0001 degree: 83.835 and
+62.526 degrees (sample 10, without and with boost) and 83.185 and 61.882 degrees (sample 19).
 
-The crossing corners (`make crossings`, last run after the four-unit pair, extracted core) fall back
-to the transient operating point in seven runs, listed in benches/crossings_results.md: regulation at
-slow_cold_high_supply and fast_cold_low_supply (vin 1.8 V), and loop (three conditions), loadstep
-and quiescent at fast_cold_low_supply. For the two regulation runs, regulation_transient was run at the
-same corners (signoff sim benches/crossings.toml regulation_transient, vin 1.8 V, no mismatch) and
-agrees with the sweep to about 3 uV: 0.03576 against 0.0355 % and 0.02972 against 0.02958 %, sweep
-first. The loop, loadstep and quiescent figures at fast_cold_low_supply were not compared with a long
-transient; they lie next to those of fast_cold_high_supply, which solved its operating point (phase
-margin at 10 uA 83.0 against 84.1 degrees, boosted 62.0 against 61.9, quiescent current 4.619 against
-4.621 uA).
+While the en_q clear was built, the slow corner's wakeup, powerdown, vddl_dip and pd_glitch fell back
+as well (cascode on tap3, equal detector devices). Run again with the 3 ms fallback, their figures
+matched those of the 300 us fallback: wakeup settle 6.1928 us both, ready 13.2594 us both, power-down
+current 0.17548 against 0.17547 nA, vddl_dip peak 1.20727 against 1.20730 V, pd_glitch ready 13.2585
+against 13.2578 us. With the kept design none of them falls back.
+
+The crossing corners (`make crossings`, last run with ldo_por, extracted core) fall back to the
+transient operating point in six runs, listed in benches/crossings_results.md: regulation at
+slow_cold_high_supply and fast_cold_low_supply (vin 1.8 V), and loop (10 and 500 uA, and boosted at
+10 uA) and quiescent at fast_cold_low_supply. For the two regulation runs, regulation_transient was
+run at the same corners (signoff sim benches/crossings.toml regulation_transient, vin 1.8 V, no
+mismatch) and agrees with the sweep to about 3 uV: 0.03576 against 0.0355 % and 0.02971 against
+0.02958 %, sweep first. The loop and quiescent runs were repeated with a 3 ms transient fallback in
+place of 300 us (signoff sim of a scratch copy, --samples 0) and gave the same figures: phase margin
+83.017 and 108.67 degrees, boosted 61.993 degrees, quiescent current 4.6194 uA.
 
 Drawn core
 ----------
@@ -262,3 +313,64 @@ way equally, so a gradient along the row would have given an offset. Fix: four 1
 centroids now lie at the row's middle. The changed core matched in LVS (44 devices, 11 ports), stayed
 DRC clean, gave core_phase_margin 82.07 degrees worst (slow, 10 uA, extracted) and ea_tail_headroom
 0.286 V at slow (schematic).
+
+Model operating point away from regulation
+------------------------------------------
+
+The first operating point of the model put the pass gate at 202.7 V and vout at 0 V (model load step,
+typical, default parameters). The first-stage output conductance had the wrong sign and pushed pg away
+from its working point. With the sign corrected, vout settled at 19.97 V, because the channel-length
+term 1 + lambda VSD of the pass device changed sign once vout rose above vin. The term now uses the
+magnitude of VSD, and the first stage's currents fade within 0.1 V of the rails. The model then
+regulates at 1.2001 V.
+
+Model quiescent current counted the mirror twice
+------------------------------------------------
+
+The model drew 15.41 uA from vin at 10 uA load where its equations give 14.43 uA (test_model_va). The
+fitted supply term held the whole first-stage current while the mirror output drew its half of the
+tail from vin as well. The diode side of the mirror now draws the same current as its output, and
+iq_other is what the tail, the bias pin and the vout loads leave of the measured quiescent current.
+The model's quiescent current is now 4.4289 uA against 4.4288 uA on the transistors (model, typical).
+
+Pass device points at the fast corner
+-------------------------------------
+
+At the fast corner the pass device carries more than 10 uA at VSG 0.45 V, the lowest point of its AC
+run, and the model bench stopped. The points now run from 0.3 to 1.0 V. gm6 interpolated linearly in
+log current read 256.9 uS at 10 uA against 233.0 uS from the fitted device (typical), because gm6
+grows about in proportion to the current. gm6 and gds are now interpolated on a log scale, and gm6
+agrees with the fit within 1 % at every corner.
+
+Output capacitance seen by the model
+------------------------------------
+
+A plate of ldo_cout with both terminals on vout (the planted fault cout_plate_shorted) moves the
+transistors and the fitted model alike, so the ratio of their undershoots stays under 0.07 and the row
+model_undershoot cannot see it. The model bench therefore prints the fitted output capacitance, and the
+project row model_output_cap holds it to 44 to 56 pF: the specification's 50 pF with the kit's corner
+spread of 45.02 to 54.99 pF (model bench, fast and slow) and 2 % for the plate edges.
+
+Density rules in the sequencer's DRC
+------------------------------------
+
+The first KLayout DRC of the routed sequencer, with the platform's minimal deck, reported 15
+violations (sequencer_flow). Every one was a density rule: global Activ, GatPoly, Metal1 to Metal5
+and TopMetal density, and the coverage of 800 um windows. A block of 140 by 140 um cannot meet these
+alone, and the chip's fill covers them. The flow now runs the platform's full deck with its density
+rules switched off and reports 0 violations. The density rules are not checked for the sequencer.
+
+Flow script removed the sign-off log
+------------------------------------
+
+flow/run.sh first emptied its run folder of logs. Under signoff that folder is the bench's own, so the
+script also removed signoff's command.log, and signoff stopped with a Python error. The script now
+works in a work/ folder of its own and empties only that.
+
+Testbench waited too few edges after a restart
+----------------------------------------------
+
+The first run of the sequencer testbench reported 52 failures, all in restarts after a pd pulse. The
+stimulus read the edge count in the same time step in which pd fell, before the reference model had
+cleared it, so it stopped waiting before ready could rise. It now waits 1 ns before reading the count.
+The RTL was not at fault.

@@ -277,3 +277,60 @@ No serious fault was found.
      - minor
      - These are not built yet and stand in signoff/pending. The plan now says so.
      - signoff/pending
+
+Review of the power-on reset
+----------------------------
+
+The plan as changed for the loss of vddl (the vddl_low detector in the shifter, ldo_por, the weaker
+gate-line pull-down, the slower en_hv driver and default stack, and the pd_glitch bench) was reviewed
+by a reviewer who had no part in it and read only the specification and doc/architecture.rst. The
+reviewer worked the cases by hand and with small ngspice decks of its own on the kit's models, with
+sizes assumed where the plan gave none. No serious fault was found. The last row was found by the
+pd_glitch bench itself, before the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A loss of vddl while vout is still below about 0.7 to 0.9 V (the first 2 us of a wake-up) gives
+       no reset, because vddl_low can rise only to vout and cannot empty the capacitor of ldo_por.
+       The reviewer's decks left 0.52 to 0.81 V on it (ss, -20 C)
+     - minor
+     - Not fixed. Every node that could empty the capacitor without vout is either near 0 V at vin of
+       1.8 V (the bias_p stack) or would put more than 3.3 V on a gate (vin). The datasheet asks you
+       to hold pd high while vddl comes back after a loss early in a wake-up.
+     - not run; the datasheet's operating conditions
+   * - The en_q clear depended on the corner. Its cascode's gate (bias_p, then tap3) gave 0.38 uA at
+       ss, -20 C and 3.6 V, and the clear came late there
+     - minor
+     - The clear is needed only above 3.3 V of vin, where the follower would otherwise see more than
+       the oxide rating. At ss, -20 C and 3.6 V it first left 3.33 V on the follower, because the
+       detector tripped only once vddl was at 0.3 V and tap3 sagged while Xp_off drew on it. The
+       detector is now ratioed (2/0.5 um against 0.3/10 um) and trips at vddl 0.47 V (ss, -20 C) and
+       0.70 V (ff, 85 C), and the cascode's gate is bias_p. The follower sees 3.14 V at ss, -20 C,
+       3.6 V and 3.27 V at the fast corner. Whether the latch then falls to power-down is the
+       shifter's behaviour from before (at vin of 3 V or more); both outcomes restart with boost.
+     - rows vddl_dip_oxide_vgs and vddl_dip_oxide_vgd at the three corners, and vddl_dip at
+       slow_cold_high_supply (signoff sim benches/crossings.toml vddl_dip, extracted core)
+   * - por is a timed reset, so after a slow return of vddl (0.1 to 1 ms) it ends while vddl is still
+       0.5 to 0.9 V
+     - minor
+     - Not fixed. When vout was held the restart needs nothing from the reset, and when the latch
+       fell to power-down gl_pd holds the sequencer in reset until the bias is back. The datasheet
+       asks for vddl to return within 10 us, or for pd to be held high until it has.
+     - not run; the datasheet's operating conditions
+   * - The bench list ran only a 2 us pd glitch, about the time en_hv now takes to fall at ss, -20 C
+     - minor
+     - pd_glitch now runs a 2 us and a 0.2 us glitch. A short or slow return of vddl, a loss in
+       power-down, and vddl arriving after vin were not added.
+     - rows pd_glitch_boost, pd_glitch_peak, pd_glitch_ready (glitch 2u and 0.2u)
+   * - Entry into power-down from a running regulator put 3.74 V on xmca of ldo_bias (fast): gl_pd took
+       the gate line down first and en_hv's fall coupled the switch's middle node below 0 V
+     - serious
+     - The gate-line pull-down is 0.3/40 um, weaker than the pin current, and en_hv's driver from pd
+       0.3/20 um, so en_hv falls after the line has started down.
+     - rows pd_glitch_oxide_vgs and pd_glitch_oxide_vgd

@@ -46,7 +46,7 @@ def wakeup():
     axis.plot(time, voltages["pd"], label="pd", linestyle=":")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("Wake-up, 100 uA load, typical corner (schematic)")
+    axis.set_title("Wake-up, 100 uA load, typical corner (extracted core)")
     axis.legend(loc="right")
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -63,7 +63,7 @@ def loop():
     gain.set_ylabel("loop gain (dB)")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
-    gain.set_title("Loop gain broken at the divider, typical corner (schematic)")
+    gain.set_title("Loop gain broken at the divider, typical corner (extracted core)")
     gain.set_ylim(-60, 100)
     for axis in (gain, phase):
         axis.grid(True, alpha=0.3)
@@ -82,10 +82,23 @@ def loadstep():
     other = axis.twinx()
     other.plot(time * 1e6, load * 1e6, color="gray", linestyle=":", label="load")
     other.set_ylabel("load (uA)")
-    axis.set_title("Load step 10 to 500 uA, 5 us edges, typical corner (schematic)")
+    axis.set_title("Load step 10 to 500 uA, 5 us edges, typical corner (extracted core)")
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "loadstep.png", dpi=90)
+
+
+def psrr():
+    folder = run_folder("psrr", "typical")
+    frequency, (rejection,) = columns(folder / "psrr.txt", 1)
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.semilogx(frequency, rejection)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR (dB)")
+    axis.set_title("Supply rejection, 100 uA load, typical corner (extracted core)")
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "psrr.png", dpi=90)
 
 
 def main():
@@ -93,6 +106,7 @@ def main():
     wakeup()
     loop()
     loadstep()
+    psrr()
     print(f"plots: written to {OUT}")
 
 

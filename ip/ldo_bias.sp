@@ -26,9 +26,11 @@ xmbsw bsrc boost vss vss sg13_hv_nmos w=8u l=0.5u ng=1
 * replica sink, one unit for 0.5 uA
 xmr1 rsink bias vss vss sg13_hv_nmos w=4u l=2u ng=1
 
-* gate-line pull-down for power-down, half strength so that the pin current keeps the switch node up
-* for the few ns between gl_pd rising and en_hv falling on entry into power-down
-xmpd bias gl_pd vss vss sg13_hv_nmos w=1u l=2u ng=1
+* gate-line pull-down for power-down, 0.3u/40u, weaker than the 1 uA pin current, so that the switch
+* node ca stays up for the time between gl_pd rising and en_hv falling on entry into power-down.
+* At 1u/2u it took the gate line down first, en_hv's fall then coupled ca below 0 V and xmca, its
+* gate on vin, saw 3.74 V at the fast corner.
+xmpd bias gl_pd vss vss sg13_hv_nmos w=0.3u l=40u ng=1
 
 * wire loads
 xwire_ca ca vss cparasitic c=3f

@@ -1,6 +1,6 @@
 * Power-down level shifter
 
-.subckt ldo_shift vin vddl vss pd boost pgup_b en_hv gl_pd boost_hv boost_b
+.subckt ldo_shift vin vddl vss pd boost pgup_b en_hv gl_pd boost_hv boost_b vout vddl_low
 
 * pd inverter
 * Sized well above its load. The regulator's operating point at ss only converges when pd_b
@@ -80,8 +80,9 @@ Xp_drv drv_top latch_r vin vin sg13_hv_pmos w=2u l=0.5u ng=1
 Xp_drv_casc en_hv bias_p drv_top drv_top sg13_hv_pmos w=2u l=0.5u ng=1
 * 2u/0.5u, cascode on casc_gate for the vin output
 Xn_drv_casc en_hv casc_gate drv_foot vss sg13_hv_nmos w=2u l=0.5u ng=1
-* 2u/0.5u, opens the ibias switch straight from pd
-Xn_drv drv_foot pd vss vss sg13_hv_nmos w=2u l=0.5u ng=1
+* 0.3u/20u, opens the ibias switch from pd slowly, so that en_hv falls after the gate line
+* has started down and its edge does not couple the switch node below 0 V
+Xn_drv drv_foot pd vss vss sg13_hv_nmos w=0.3u l=20u ng=1
 * 54 fF, keeps en_hv below 0.2 V against the ibias switch's drain coupling while vin ramps
 Xcap_en vss en_hv cap_cmim w=6u l=6u
 
@@ -92,9 +93,10 @@ Xcap_en vss en_hv cap_cmim w=6u l=6u
 * 4u/0.5u pair, overrides the weak hold device to flip the latch
 Xn_dflt_l_casc casc_l bias_p dflt_l vss sg13_hv_nmos w=4u l=0.5u ng=1
 Xn_dflt_l dflt_l vddl_off vss vss sg13_hv_nmos w=4u l=0.5u ng=1
-* 1u/0.5u pair, only holds en_hv low
-Xn_dflt_e_casc en_hv bias_p dflt_e vss sg13_hv_nmos w=1u l=0.5u ng=1
-Xn_dflt_e dflt_e vddl_off vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+* 0.5u/4u pair, only holds en_hv low. Weak, so that when vddl is lost while enabled en_hv falls
+* slowly and its edge does not couple the ibias switch node below 0 V.
+Xn_dflt_e_casc en_hv bias_p dflt_e vss sg13_hv_nmos w=0.5u l=4u ng=1
+Xn_dflt_e dflt_e vddl_off vss vss sg13_hv_nmos w=0.5u l=4u ng=1
 
 * gate-line release
 * gl_pd may only fall once en_hv is high. en_q follows en_hv only above bias_p plus a
@@ -105,6 +107,11 @@ Xp_gate_q en_q bias_p en_hv en_hv sg13_hv_pmos w=0.5u l=0.5u ng=1
 * 0.5u/0.5u pair, clears en_q in power-down, cascode on casc_gate
 Xn_gate_q_casc en_q casc_gate en_q_foot vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 Xn_gate_q_clr en_q_foot pd vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+* 1u/0.5u pair, clears en_q as soon as vddl is lost, so that the follower below never sees en_q
+* at vin with its drain (vddl) at 0 V. The cascode's gate is bias_p, which holds while vddl falls.
+* casc_gate falls with vddl, and tap3 sags once Xp_off draws on it.
+Xn_q_off_casc en_q bias_p q_off vss sg13_hv_nmos w=1u l=0.5u ng=1
+Xn_q_off q_off vddl_low vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 * 0.5u/2u, follower from en_q into the vddl domain
 Xn_sense vddl en_q sense vss sg13_hv_nmos w=0.5u l=2u ng=1
 * 0.3u/2u, weak clear so the follower never sees a large gate-source voltage
@@ -118,6 +125,17 @@ Xp_nand_a gl_pd pd_b vddl vddl sg13_hv_pmos w=0.5u l=0.5u ng=1
 Xp_nand_b gl_pd sense vddl vddl sg13_hv_pmos w=0.5u l=0.5u ng=1
 Xn_nand_a gl_pd sense nand_mid vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 Xn_nand_b nand_mid pd_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+
+* fast vddl-loss detector, in the vout domain
+* vddl_low is vout while vddl is below a threshold and 0 V while vddl is up. vout holds about
+* 1.2 V through a short loss of vddl, since the regulator runs from vin, so vddl_low switches
+* within a few ns, where vddl_off follows the slow bias_p stack. It clears en_q above and
+* resets the sequencer through ldo_por.
+* 2u/0.5u against 0.3u/10u, ratioed so that vddl_low rises while vddl is still 0.47 V at ss,
+* -20 C, where the hv PMOS threshold is highest. Equal 0.3u/2u devices tripped at 0.3 V and left
+* the follower 3.33 V from gate to drain at 3.6 V.
+Xp_det vddl_low vddl vout vout sg13_hv_pmos w=2u l=0.5u ng=1
+Xn_det vddl_low vddl vss vss sg13_hv_nmos w=0.3u l=10u ng=1
 
 * boost inverter
 * 1u/0.5u, drives the 4u/0.5u bypass PMOS gate and the boost_hv clear
@@ -193,5 +211,7 @@ Xwire_boost_ref boost_ref vss cparasitic c=2f
 Xwire_boost_top boost_top vss cparasitic c=2f
 Xwire_clamp_1 clamp_1 vss cparasitic c=2f
 Xwire_clamp_2 clamp_2 vss cparasitic c=2f
+Xwire_q_off q_off vss cparasitic c=2f
+Xwire_vddl_low vddl_low vss cparasitic c=2f
 
 .ends ldo_shift

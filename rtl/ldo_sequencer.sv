@@ -45,8 +45,8 @@ module ldo_sequencer (
     end
   end
 
-  // Drive boost from the inverse of boost_done, because the kit's standard
-  // cells have no set flop and all flops here reset to zero.
+  // Drive boost from the inverse of boost_done, because the kit's only set
+  // flop is a scan flop and all flops here reset to zero.
   assign boost = !boost_done;
   assign ready = ready_shift[READY_DELAY-1];
 

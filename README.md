@@ -16,22 +16,26 @@ replica, so that its resistance tracks 1/gm6 over supply, temperature and proces
   |  ldo_bias     |                 +-- CC -- x -- MRC ---+   |   ldo_comp
   |  ibias --> NMOS mirror -- rsink ------ replica diode <-+   |   (x-vout gate while boosted)
   |               ^ boost         ldo_divider  vout - 1R - vfb - 5R - vss
-  |  ldo_sequencer (clk, reset gl_pd) --> boost, ready   ldo_cout 50 pF
-  |  ldo_shift  pd, boost --> pgup_b, en_hv, gl_pd, boost_hv, boost_b |
+  |  ldo_sequencer (clk, reset seq_reset) --> boost, ready   ldo_cout 50 pF
+  |  ldo_shift  pd, boost --> pgup_b, en_hv, gl_pd, boost_hv, boost_b, vddl_low |
+  |  ldo_por  gl_pd, vddl_low --> seq_reset                               |
   +-----------------------------------------------------------+
 ```
 
 ## Results
 
 The figures come from the whole sign-off run `make signoff` of this revision, which runs
-`signoff run signoff/ldo_core.toml` and then `signoff run signoff/nitidrail.toml`. In the whole circuit the
-layout core ldo_core (ldo_ea, ldo_comp and ldo_divider) is simulated from its extracted layout, with
-capacitance only, and the other blocks (ldo_bias, ldo_pass, ldo_shift, ldo_cout and the sequencer's
-buffers) from their schematics with estimated wire loads. Those figures are marked "extracted core".
-signoff's own table calls such mixed figures "on the schematic", since part of the circuit is
-schematic. The block benches ea_block and comp_block simulate the schematic of their drawn block, now
-without wire loads, and are marked "schematic". Each value is the worst over the row's corners and
-conditions, and the corner column names where it occurred. No figure is from a model yet.
+`signoff run signoff/ldo_core.toml` and then `signoff run signoff/nitidrail.toml`; the last whole run
+ended with SIGNOFF PASS for nitidrail and SIGNOFF OPEN for ldo_core (its kit_rule_violations row,
+see below). In the whole circuit the layout core ldo_core (ldo_ea, ldo_comp and ldo_divider) is
+simulated from its extracted layout, with capacitance only, and the other blocks (ldo_bias, ldo_pass,
+ldo_shift, ldo_por, ldo_cout and the sequencer's buffers) from their schematics with estimated wire
+loads. Those figures are marked "extracted core". signoff's own table calls such mixed figures "on the
+schematic", since part of the circuit is schematic. The block benches ea_block and comp_block simulate
+the schematic of their drawn block and are marked "schematic". "Model" marks the Verilog-A model's
+figures, and "RTL" and "layout" the sequencer's. Each value is the worst over the row's corners and
+conditions, and the corner column names where it occurred. doc/datasheet.rst gives every function's
+figures at the three corners.
 
 ### Drawn core
 
@@ -54,32 +58,50 @@ conditions, and the corner column names where it occurred. No figure is from a m
 | Quiescent current, stretch (iq_stretch) | at most 5 uA | 4.43 uA | typical | extracted core |
 | Phase margin at 10 and 500 uA (phase_margin) | at least 45 deg | 82.1 deg | slow, 10 uA | extracted core |
 | Phase margin at 10 uA over 20 mismatch samples (phase_margin_mismatch) | at least 45 deg | 82.3 deg | typical | extracted core |
-| Phase margin with boost held high, 10 and 100 uA (phase_margin_boost) | at least 45 deg | 60.1 deg | fast, 10 uA | extracted core |
+| Phase margin with boost held high, 10 and 100 uA (phase_margin_boost) | at least 45 deg | 60.2 deg | fast, 10 uA | extracted core |
 | The same at 10 uA over 20 mismatch samples (phase_margin_boost_mismatch) | at least 45 deg | 61.1 deg | typical | extracted core |
 | Undershoot, 10 to 500 uA in 5 us (undershoot) | at most 200 mV | 49.9 mV | fast | extracted core |
 | PSRR at 1 kHz, 100 uA (psrr_1k) | at least 40 dB | 50.2 dB | slow | extracted core |
 | PSRR at 100 kHz, stretch (psrr_100k) | at least 25 dB | 11.0 dB, unmet | fast | extracted core |
 | Power-down current (pd_current) | at most 200 nA | 19.1 nA | fast | extracted core |
-| Wake-up to Vout within 2 % (wakeup_settle) | at most 20 us | 6.27 us | slow | extracted core |
+| Wake-up to Vout within 2 % (wakeup_settle) | at most 20 us | 6.19 us | slow | extracted core |
 | Wake-up to ready (wakeup_ready) | at most 20 us | 13.26 us | slow | extracted core |
 | Vout after wake-up with the sequencer (function_typical) | 1.17 to 1.23 V | 1.2001 V | typical | extracted core |
 | The same at every corner (function) | 1.17 to 1.23 V | 1.2004 V | slow | extracted core |
 | Wake-up peak of vout (wakeup_peak) | at most 1.32 V | 1.2009 V | slow | extracted core |
-| Largest VGS or VGD, all devices but the pass device, in wake-up, power-down, vin first and the shifter bench | at most 3.3 V | 3.23 V | fast, shifter bench | extracted core |
-| The same in the shifter bench and wake-up at slow, 85 C, vin 3.6 V, vddl 1.32 V (four rows ending in _hot) | at most 3.3 V | 3.14 V | shifter bench | extracted core |
-| vout while vin rises before vddl (vin_first_off) | at most 0.1 V | 0.056 V | fast | extracted core |
-| The same over 20 mismatch samples (vin_first_off_mismatch) | at most 0.1 V | 0.067 V | typical | extracted core |
+| Peak of vout after vddl drops for 2 us while enabled (vddl_dip_peak) | at most 1.32 V | 1.2073 V | slow | extracted core |
+| vout 37 us after vddl is back (vddl_dip_recovery) | 1.17 to 1.23 V | 1.2004 V | slow | extracted core |
+| pd high for 2 or 0.2 us in a wake-up: boost 1 us after the second enable (pd_glitch_boost) | at least 0.9 V | 1.08 V | slow | extracted core |
+| The same: peak of vout (pd_glitch_peak) and vout at the end (pd_glitch_function) | at most 1.32 V; 1.17 to 1.23 V | 1.2009 V; 1.2004 V | slow | extracted core |
+| The same: ready after the second enable (pd_glitch_ready) | at most 20 us | 13.26 us | slow, 2 us | extracted core |
+| Largest VGS or VGD, all devices but the pass device, in wake-up, power-down, vin first, loss of vddl, interrupted wake-up and the shifter bench (14 rows) | at most 3.3 V | 3.27 V | fast, loss of vddl | extracted core |
+| The same in the shifter bench and wake-up at slow, 85 C, vin 3.6 V, vddl 1.32 V (four rows ending in _hot) | at most 3.3 V | 3.13 V | wake-up | extracted core |
+| vout while vin rises before vddl (vin_first_off) | at most 0.1 V | 0.053 V | fast | extracted core |
+| The same over 20 mismatch samples (vin_first_off_mismatch) | at most 0.1 V | 0.063 V | typical | extracted core |
 | MRC current limit (comp_current_limit) | at least 4 uA | 6.07 uA | slow, vin 1.8 V | schematic |
 | Pair tail node (ea_tail_headroom) | at least 0.2 V | 0.286 V | slow | schematic |
-| Peak of vout after vddl drops for 2 us while enabled (vddl_dip_peak) | at most 1.32 V | 1.72 V, unmet | typical | extracted core |
-| Largest VGS or VGD while vddl drops (vddl_dip oxide rows) | at most 3.3 V | 3.60 V, unmet | fast | extracted core |
-| Model against transistor undershoot (model_undershoot) | at most 1.0 | not built | | |
-| Sequencer bench, reset test and flow (five rows) | 0 failures, no negative slack | not built | | |
+| Model against transistor undershoot (model_undershoot) | at most 1.0 | 0.070 | slow | model and extracted core |
+| Output capacitance fitted by the model (model_output_cap) | 44 to 56 pF | 45.0 to 55.0 pF | fast, slow | model |
+| Sequencer testbench, failures (sequencer_bench) | 0 | 0 of 5,776 checks | | RTL |
+| Icarus reset test, unknown outputs (sequencer_reset) | 0 | 0 of 46,812 checks | | RTL |
+| Routed sequencer, router and DRC violations (flow_violations) | 0 | 0 | | layout |
+| Setup and hold slack at slow, 1 MHz, 5 % derate | at least 0 ns | 99.28 ns, 0.389 ns | | layout |
+| Setup and hold slack at fast | at least 0 ns | 99.59 ns, 0.135 ns | | layout |
+
+The sequencer's DRC runs the platform's full deck with its density rules switched off, because a block
+of 140 by 140 um cannot meet them alone; they are left to the chip's fill and are not checked for the
+sequencer.
+
+Each of the four planted faults of tests/faults is caught in the last whole run: mrc_gate_on_vout by
+comp_current_limit, cout_plate_shorted by model_output_cap, sequencer_count_from_first_stage by
+sequencer_bench, and divider_tap_wrong_unit by the core's LVS.
 
 The open items, with their reasons, are in signoff/pending, which CI prints. The results of the
-crossing corners (`make crossings`, outside CI) are in benches/crossings_results.md. The main curves at
-the typical corner are in doc/plots (wake-up, loop gain, load step), drawn by `make plots` from the same
-run, together with a picture of the drawn core.
+crossing corners (`make crossings`, outside CI) are in benches/crossings_results.md, and those of the
+10 ms sensor burst on the model (`make burst`, outside CI) in benches/burst_results.md. The main
+curves at the typical corner are in doc/plots (wake-up, loop gain, load step, supply rejection), drawn
+by `make plots` from the same run, together with the burst on the model and a picture of the drawn
+core.
 
 ## Commands
 
@@ -88,18 +110,22 @@ On a fresh machine, from the project's root:
 | Command | What it does |
 |---|---|
 | `make wakeup` | builds the sequencer library and runs the whole-circuit wake-up at the typical corner, printing its figures |
-| `make test` | runs the tests (measurement scripts, sequencer co-simulation) |
+| `make test` | runs the tests (measurement scripts, model fit, sequencer co-simulation and logic checks) |
 
 `bash .ci/run` installs what the project needs, builds everything, runs the whole sign-off of both
 configurations and then the tests. `make bench BENCH=loop CORNER=slow` runs one bench at one corner,
 `make gmid` extracts the gm/ID tables into build/gmid, `make layout` draws the core into
-build/gds/ldo_core.gds, `make signoff` runs every row at every corner, and `make crossings` runs each
+build/gds/ldo_core.gds, `make model` compiles the Verilog-A model, `make signoff` runs every row at
+every corner, and `make plots` redraws doc/plots from that run. Outside CI, `make crossings` runs each
 block's shortest bench at the crossing corners of benches/crossings.toml and rewrites
-benches/crossings_results.md.
+benches/crossings_results.md, and `make burst` runs the 10 ms sensor burst on the model and rewrites
+benches/burst_results.md and doc/plots/burst.png. `make sequencer-bench`, `make sequencer-reset` and
+`make sequencer-flow` run the sequencer's testbench, reset test and OpenROAD flow on their own.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45
-with the kit's OSDI models, Verilator, KLayout, Magic, Netgen and the IHP SG13G2 PDK under PDK_ROOT.
-The layout script uses gdstk and the klayout module from PyPI. Only a run whose last line is SIGNOFF
+with the kit's OSDI models, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts
+under FLOW_HOME, OpenVAF, KLayout, Magic, Netgen and the IHP SG13G2 PDK under PDK_ROOT. The layout
+script uses gdstk and the klayout module from PyPI, and the plots use matplotlib. Only a run whose last line is SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Layout of the repository
@@ -107,10 +133,12 @@ PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in 
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit per block, and the levels above them (ldo_core, nitidrail_analog, nitidrail) |
-| rtl/ | the wake-up sequencer, its d_cosim wrapper and the script that builds the Verilator library |
-| benches/ | the ngspice benches, the oxide stress script and the crossing corners |
+| rtl/ | the wake-up sequencer, its d_cosim wrapper, the script that builds the Verilator library, and the testbench and reset test (rtl/tb) |
+| model/ | the Verilog-A model of the regulator and its parameter fit |
+| flow/ | the sequencer's OpenROAD flow script and its constraints |
+| benches/ | the ngspice benches, the model and sequencer command benches, the oxide stress script, the crossing corners and the burst |
 | layout/ | the layout script of ldo_core and the project's own check of two kit rules |
 | sizing/ | gm/ID extraction of the hv devices |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | architecture, design review, design notes |
+| doc/ | datasheet, architecture, design review, design notes, and the plots with their script |
 | tests/ | pytest tests, their input cases and the planted faults |

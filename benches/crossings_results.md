@@ -20,13 +20,13 @@ signoff's own note on the views that each bench simulated is repeated below.
 | Bench | Views |
 |---|---|
 | shift_block | Schematic of ldo_shift, ldo_bias |
-| wakeup | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift |
-| loop | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift |
-| powerdown | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift |
-| vin_first | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift |
-| loadstep | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift |
-| quiescent | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift |
-| regulation | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift |
+| wakeup | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift, ldo_por |
+| loop | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift, ldo_por |
+| powerdown | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift, ldo_por |
+| vin_first | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift, ldo_por |
+| loadstep | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift, ldo_por |
+| quiescent | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift, ldo_por |
+| regulation | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift, ldo_por |
 | comp_block | Schematic of ldo_bias |
 | ea_block | Schematic of ldo_bias |
 
@@ -34,7 +34,7 @@ signoff's own note on the views that each bench simulated is repeated below.
 
 | Bench | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| quiescent | stretch goal for quiescent current | at most 5 | 5.0076 | uA | fast_hot_low_supply | 5.0076 | 5.0076 | missed on the schematic (stretch) |
+| quiescent | stretch goal for quiescent current | at most 5 | 5.0078 | uA | fast_hot_low_supply | 5.0078 | 5.0078 | missed on the schematic (stretch) |
 
 ## Runs that did not finish
 
@@ -47,9 +47,8 @@ These runs reached their operating point only through ngspice's transient fallba
 | Bench | Corner | Conditions |
 |---|---|---|
 | loop | fast_cold_low_supply | iload=10u |
+| loop | fast_cold_low_supply | iload=500u |
 | loop | fast_cold_low_supply | boost=1 iload=10u |
-| loop | fast_cold_low_supply | boost=1 iload=100u |
-| loadstep | fast_cold_low_supply |  |
 | quiescent | fast_cold_low_supply |  |
 | regulation | slow_cold_high_supply | vdd=1.8 |
 | regulation | fast_cold_low_supply | vdd=1.8 |
@@ -58,101 +57,101 @@ These runs reached their operating point only through ngspice's transient fallba
 
 | Bench | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 3.0165 | V | slow_cold_high_supply | 3.0165 | 3.0165 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 3.0161 | V | slow_cold_high_supply | 3.0161 | 3.0161 | met on the schematic |
-| shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1354 | V | slow_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.1354 | 3.1354 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1345 | V | slow_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.1345 | 3.1345 | met on the schematic |
-| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 3.769 | ns | slow_cold_high_supply | 3.769 | 3.769 | met on the schematic |
-| shift_block | shifter current from vin in power-down | at most 20 | 0.33233 | nA | slow_cold_high_supply | 0.33233 | 0.33233 | met on the schematic |
+| shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 2.931 | V | slow_cold_high_supply | 2.931 | 2.931 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 2.9307 | V | slow_cold_high_supply | 2.9307 | 2.9307 | met on the schematic |
+| shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.0257 | V | slow_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.0257 | 3.0257 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.0252 | V | slow_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.0252 | 3.0252 | met on the schematic |
+| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 5.71 | ns | slow_cold_high_supply | 5.71 | 5.71 | met on the schematic |
+| shift_block | shifter current from vin in power-down | at most 20 | 0.33211 | nA | slow_cold_high_supply | 0.33211 | 0.33211 | met on the schematic |
 | shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 1.7971 | V | slow_hot_low_supply | 1.7971 | 1.7971 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 1.8934 | V | slow_hot_low_supply | 1.8934 | 1.8934 | met on the schematic |
-| shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1354 | V | slow_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1354 | 3.1354 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1345 | V | slow_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1345 | 3.1345 | met on the schematic |
-| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 17.227 | ns | slow_hot_low_supply | 17.227 | 17.227 | met on the schematic |
-| shift_block | shifter current from vin in power-down | at most 20 | 0.55788 | nA | slow_hot_low_supply | 0.55788 | 0.55788 | met on the schematic |
-| shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 3.1354 | V | slow_hot_high_supply | 3.1354 | 3.1354 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 3.1345 | V | slow_hot_high_supply | 3.1345 | 3.1345 | met on the schematic |
-| shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1354 | V | slow_hot_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.1354 | 3.1354 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1345 | V | slow_hot_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.1345 | 3.1345 | met on the schematic |
-| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 4.799 | ns | slow_hot_high_supply | 4.799 | 4.799 | met on the schematic |
-| shift_block | shifter current from vin in power-down | at most 20 | 3.0017 | nA | slow_hot_high_supply | 3.0017 | 3.0017 | met on the schematic |
-| shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 1.832 | V | fast_hot_low_supply | 1.832 | 1.832 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 1.9427 | V | fast_hot_low_supply | 1.9427 | 1.9427 | met on the schematic |
-| shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.2297 | V | fast_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.2297 | 3.2297 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.2281 | V | fast_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.2281 | 3.2281 | met on the schematic |
-| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 7.563 | ns | fast_hot_low_supply | 7.563 | 7.563 | met on the schematic |
-| shift_block | shifter current from vin in power-down | at most 20 | 1.44 | nA | fast_hot_low_supply | 1.44 | 1.44 | met on the schematic |
-| shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 1.8584 | V | fast_cold_low_supply | 1.8584 | 1.8584 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 1.9168 | V | fast_cold_low_supply | 1.9168 | 1.9168 | met on the schematic |
-| shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.2297 | V | fast_cold_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.2297 | 3.2297 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.2281 | V | fast_cold_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.2281 | 3.2281 | met on the schematic |
-| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 6.698 | ns | fast_cold_low_supply | 6.698 | 6.698 | met on the schematic |
-| shift_block | shifter current from vin in power-down | at most 20 | 0.28928 | nA | fast_cold_low_supply | 0.28928 | 0.28928 | met on the schematic |
-| shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 3.1267 | V | fast_cold_high_supply | 3.1267 | 3.1267 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 3.1264 | V | fast_cold_high_supply | 3.1264 | 3.1264 | met on the schematic |
-| shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.2297 | V | fast_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.2297 | 3.2297 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.2281 | V | fast_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.2281 | 3.2281 | met on the schematic |
-| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 2.141 | ns | fast_cold_high_supply | 2.141 | 2.141 | met on the schematic |
-| shift_block | shifter current from vin in power-down | at most 20 | 1.266 | nA | fast_cold_high_supply | 1.266 | 1.266 | met on the schematic |
-| shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 3.1285 | V | slow_transistors_fast_passives | 3.1285 | 3.1285 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 3.1275 | V | slow_transistors_fast_passives | 3.1275 | 3.1275 | met on the schematic |
-| shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1285 | V | slow_transistors_fast_passives temp=85 vdd=3.6 vddl=1.32 | 3.1285 | 3.1285 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1275 | V | slow_transistors_fast_passives temp=85 vdd=3.6 vddl=1.32 | 3.1275 | 3.1275 | met on the schematic |
-| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 4.173 | ns | slow_transistors_fast_passives | 4.173 | 4.173 | met on the schematic |
-| shift_block | shifter current from vin in power-down | at most 20 | 2.9844 | nA | slow_transistors_fast_passives | 2.9844 | 2.9844 | met on the schematic |
-| shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 1.8196 | V | fast_transistors_slow_passives | 1.8196 | 1.8196 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 1.9298 | V | fast_transistors_slow_passives | 1.9298 | 1.9298 | met on the schematic |
-| shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.2361 | V | fast_transistors_slow_passives temp=85 vdd=3.6 vddl=1.32 | 3.2361 | 3.2361 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.2349 | V | fast_transistors_slow_passives temp=85 vdd=3.6 vddl=1.32 | 3.2349 | 3.2349 | met on the schematic |
-| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 8.604 | ns | fast_transistors_slow_passives | 8.604 | 8.604 | met on the schematic |
-| shift_block | shifter current from vin in power-down | at most 20 | 1.4483 | nA | fast_transistors_slow_passives | 1.4483 | 1.4483 | met on the schematic |
-| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 5.9733 | us | slow_cold_high_supply | 5.9733 | 5.9733 | met on the schematic |
-| wakeup | enable to ready high, 100 uA load | at most 20 | 13.258 | us | slow_cold_high_supply | 13.258 | 13.258 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 1.8924 | V | slow_hot_low_supply | 1.8924 | 1.8924 | met on the schematic |
+| shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.0257 | V | slow_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.0257 | 3.0257 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.0252 | V | slow_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.0252 | 3.0252 | met on the schematic |
+| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 27.755 | ns | slow_hot_low_supply | 27.755 | 27.755 | met on the schematic |
+| shift_block | shifter current from vin in power-down | at most 20 | 0.55735 | nA | slow_hot_low_supply | 0.55735 | 0.55735 | met on the schematic |
+| shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 3.0257 | V | slow_hot_high_supply | 3.0257 | 3.0257 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 3.0252 | V | slow_hot_high_supply | 3.0252 | 3.0252 | met on the schematic |
+| shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.0257 | V | slow_hot_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.0257 | 3.0257 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.0252 | V | slow_hot_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.0252 | 3.0252 | met on the schematic |
+| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 7.605 | ns | slow_hot_high_supply | 7.605 | 7.605 | met on the schematic |
+| shift_block | shifter current from vin in power-down | at most 20 | 3.0147 | nA | slow_hot_high_supply | 3.0147 | 3.0147 | met on the schematic |
+| shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 1.83 | V | fast_hot_low_supply | 1.83 | 1.83 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 1.9416 | V | fast_hot_low_supply | 1.9416 | 1.9416 | met on the schematic |
+| shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1243 | V | fast_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1243 | 3.1243 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1239 | V | fast_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1239 | 3.1239 | met on the schematic |
+| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 12.532 | ns | fast_hot_low_supply | 12.532 | 12.532 | met on the schematic |
+| shift_block | shifter current from vin in power-down | at most 20 | 1.4396 | nA | fast_hot_low_supply | 1.4396 | 1.4396 | met on the schematic |
+| shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 1.8506 | V | fast_cold_low_supply | 1.8506 | 1.8506 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 1.9154 | V | fast_cold_low_supply | 1.9154 | 1.9154 | met on the schematic |
+| shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1243 | V | fast_cold_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1243 | 3.1243 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1239 | V | fast_cold_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1239 | 3.1239 | met on the schematic |
+| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 10.89 | ns | fast_cold_low_supply | 10.89 | 10.89 | met on the schematic |
+| shift_block | shifter current from vin in power-down | at most 20 | 0.2885 | nA | fast_cold_low_supply | 0.2885 | 0.2885 | met on the schematic |
+| shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 3.0305 | V | fast_cold_high_supply | 3.0305 | 3.0305 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 3.0303 | V | fast_cold_high_supply | 3.0303 | 3.0303 | met on the schematic |
+| shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1243 | V | fast_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.1243 | 3.1243 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1239 | V | fast_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.1239 | 3.1239 | met on the schematic |
+| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 3.495 | ns | fast_cold_high_supply | 3.495 | 3.495 | met on the schematic |
+| shift_block | shifter current from vin in power-down | at most 20 | 1.2699 | nA | fast_cold_high_supply | 1.2699 | 1.2699 | met on the schematic |
+| shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 3.0262 | V | slow_transistors_fast_passives | 3.0262 | 3.0262 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 3.0257 | V | slow_transistors_fast_passives | 3.0257 | 3.0257 | met on the schematic |
+| shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.0262 | V | slow_transistors_fast_passives temp=85 vdd=3.6 vddl=1.32 | 3.0262 | 3.0262 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.0257 | V | slow_transistors_fast_passives temp=85 vdd=3.6 vddl=1.32 | 3.0257 | 3.0257 | met on the schematic |
+| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 6.917 | ns | slow_transistors_fast_passives | 6.917 | 6.917 | met on the schematic |
+| shift_block | shifter current from vin in power-down | at most 20 | 2.997 | nA | slow_transistors_fast_passives | 2.997 | 2.997 | met on the schematic |
+| shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 1.8182 | V | fast_transistors_slow_passives | 1.8182 | 1.8182 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 1.9289 | V | fast_transistors_slow_passives | 1.9289 | 1.9289 | met on the schematic |
+| shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1234 | V | fast_transistors_slow_passives temp=85 vdd=3.6 vddl=1.32 | 3.1234 | 3.1234 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.123 | V | fast_transistors_slow_passives temp=85 vdd=3.6 vddl=1.32 | 3.123 | 3.123 | met on the schematic |
+| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 13.776 | ns | fast_transistors_slow_passives | 13.776 | 13.776 | met on the schematic |
+| shift_block | shifter current from vin in power-down | at most 20 | 1.4482 | nA | fast_transistors_slow_passives | 1.4482 | 1.4482 | met on the schematic |
+| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 5.9387 | us | slow_cold_high_supply | 5.9387 | 5.9387 | met on the schematic |
+| wakeup | enable to ready high, 100 uA load | at most 20 | 13.257 | us | slow_cold_high_supply | 13.257 | 13.257 | met on the schematic |
 | wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2001 | V | slow_cold_high_supply | 1.2001 | 1.2001 | met on the schematic |
 | wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2001 | V | slow_cold_high_supply | 1.2001 | 1.2001 | met on the schematic |
 | wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.2006 | V | slow_cold_high_supply | 1.2006 | 1.2006 | met on the schematic |
 | wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 2.9025 | V | slow_cold_high_supply | 2.9025 | 2.9025 | met on the schematic |
 | wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 2.9022 | V | slow_cold_high_supply | 2.9022 | 2.9022 | met on the schematic |
 | wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 2.9954 | V | slow_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 2.9954 | 2.9954 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 2.9949 | V | slow_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 2.9949 | 2.9949 | met on the schematic |
-| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 5.8765 | us | slow_hot_low_supply | 5.8765 | 5.8765 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.1321 | V | slow_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.1321 | 3.1321 | met on the schematic |
+| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 5.8205 | us | slow_hot_low_supply | 5.8205 | 5.8205 | met on the schematic |
 | wakeup | enable to ready high, 100 uA load | at most 20 | 13.259 | us | slow_hot_low_supply | 13.259 | 13.259 | met on the schematic |
 | wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2004 | V | slow_hot_low_supply | 1.2004 | 1.2004 | met on the schematic |
 | wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2004 | V | slow_hot_low_supply | 1.2004 | 1.2004 | met on the schematic |
 | wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.201 | V | slow_hot_low_supply | 1.201 | 1.201 | met on the schematic |
-| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 1.8549 | V | slow_hot_low_supply | 1.8549 | 1.8549 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 1.9089 | V | slow_hot_low_supply | 1.9089 | 1.9089 | met on the schematic |
+| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 1.8548 | V | slow_hot_low_supply | 1.8548 | 1.8548 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 1.908 | V | slow_hot_low_supply | 1.908 | 1.908 | met on the schematic |
 | wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 2.9954 | V | slow_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 2.9954 | 2.9954 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 2.9949 | V | slow_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 2.9949 | 2.9949 | met on the schematic |
-| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 5.6166 | us | slow_hot_high_supply | 5.6166 | 5.6166 | met on the schematic |
-| wakeup | enable to ready high, 100 uA load | at most 20 | 13.258 | us | slow_hot_high_supply | 13.258 | 13.258 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.1321 | V | slow_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1321 | 3.1321 | met on the schematic |
+| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 5.5936 | us | slow_hot_high_supply | 5.5936 | 5.5936 | met on the schematic |
+| wakeup | enable to ready high, 100 uA load | at most 20 | 13.259 | us | slow_hot_high_supply | 13.259 | 13.259 | met on the schematic |
 | wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2001 | V | slow_hot_high_supply | 1.2001 | 1.2001 | met on the schematic |
 | wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2001 | V | slow_hot_high_supply | 1.2001 | 1.2001 | met on the schematic |
 | wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.2006 | V | slow_hot_high_supply | 1.2006 | 1.2006 | met on the schematic |
 | wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 2.9954 | V | slow_hot_high_supply | 2.9954 | 2.9954 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 2.9949 | V | slow_hot_high_supply | 2.9949 | 2.9949 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 3.1321 | V | slow_hot_high_supply | 3.1321 | 3.1321 | met on the schematic |
 | wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 2.9954 | V | slow_hot_high_supply temp=85 vdd=3.6 vddl=1.32 | 2.9954 | 2.9954 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 2.9949 | V | slow_hot_high_supply temp=85 vdd=3.6 vddl=1.32 | 2.9949 | 2.9949 | met on the schematic |
-| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 4.37 | us | fast_hot_low_supply | 4.37 | 4.37 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.1321 | V | slow_hot_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.1321 | 3.1321 | met on the schematic |
+| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 4.337 | us | fast_hot_low_supply | 4.337 | 4.337 | met on the schematic |
 | wakeup | enable to ready high, 100 uA load | at most 20 | 13.257 | us | fast_hot_low_supply | 13.257 | 13.257 | met on the schematic |
 | wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2003 | V | fast_hot_low_supply | 1.2003 | 1.2003 | met on the schematic |
 | wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2003 | V | fast_hot_low_supply | 1.2003 | 1.2003 | met on the schematic |
 | wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.201 | V | fast_hot_low_supply | 1.201 | 1.201 | met on the schematic |
-| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 1.8184 | V | fast_hot_low_supply | 1.8184 | 1.8184 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 1.9848 | V | fast_hot_low_supply | 1.9848 | 1.9848 | met on the schematic |
+| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 1.8182 | V | fast_hot_low_supply | 1.8182 | 1.8182 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 1.9836 | V | fast_hot_low_supply | 1.9836 | 1.9836 | met on the schematic |
 | wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 3.1077 | V | fast_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1077 | 3.1077 | met on the schematic |
 | wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.1077 | V | fast_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1077 | 3.1077 | met on the schematic |
-| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 4.6432 | us | fast_cold_low_supply | 4.6432 | 4.6432 | met on the schematic |
-| wakeup | enable to ready high, 100 uA load | at most 20 | 13.258 | us | fast_cold_low_supply | 13.258 | 13.258 | met on the schematic |
+| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 4.6055 | us | fast_cold_low_supply | 4.6055 | 4.6055 | met on the schematic |
+| wakeup | enable to ready high, 100 uA load | at most 20 | 13.259 | us | fast_cold_low_supply | 13.259 | 13.259 | met on the schematic |
 | wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2003 | V | fast_cold_low_supply | 1.2003 | 1.2003 | met on the schematic |
 | wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2003 | V | fast_cold_low_supply | 1.2003 | 1.2003 | met on the schematic |
 | wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.2011 | V | fast_cold_low_supply | 1.2011 | 1.2011 | met on the schematic |
 | wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 1.8687 | V | fast_cold_low_supply | 1.8687 | 1.8687 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 1.9413 | V | fast_cold_low_supply | 1.9413 | 1.9413 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 1.9397 | V | fast_cold_low_supply | 1.9397 | 1.9397 | met on the schematic |
 | wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 3.1077 | V | fast_cold_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1077 | 3.1077 | met on the schematic |
 | wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.1077 | V | fast_cold_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1077 | 3.1077 | met on the schematic |
-| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 4.4198 | us | fast_cold_high_supply | 4.4198 | 4.4198 | met on the schematic |
-| wakeup | enable to ready high, 100 uA load | at most 20 | 13.259 | us | fast_cold_high_supply | 13.259 | 13.259 | met on the schematic |
+| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 4.4 | us | fast_cold_high_supply | 4.4 | 4.4 | met on the schematic |
+| wakeup | enable to ready high, 100 uA load | at most 20 | 13.257 | us | fast_cold_high_supply | 13.257 | 13.257 | met on the schematic |
 | wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2001 | V | fast_cold_high_supply | 1.2001 | 1.2001 | met on the schematic |
 | wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2001 | V | fast_cold_high_supply | 1.2001 | 1.2001 | met on the schematic |
 | wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.2009 | V | fast_cold_high_supply | 1.2009 | 1.2009 | met on the schematic |
@@ -160,117 +159,117 @@ These runs reached their operating point only through ngspice's transient fallba
 | wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 3.0342 | V | fast_cold_high_supply | 3.0342 | 3.0342 | met on the schematic |
 | wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 3.1077 | V | fast_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.1077 | 3.1077 | met on the schematic |
 | wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.1077 | V | fast_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.1077 | 3.1077 | met on the schematic |
-| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 4.5893 | us | slow_transistors_fast_passives | 4.5893 | 4.5893 | met on the schematic |
+| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 4.5692 | us | slow_transistors_fast_passives | 4.5692 | 4.5692 | met on the schematic |
 | wakeup | enable to ready high, 100 uA load | at most 20 | 13.258 | us | slow_transistors_fast_passives | 13.258 | 13.258 | met on the schematic |
 | wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2001 | V | slow_transistors_fast_passives | 1.2001 | 1.2001 | met on the schematic |
 | wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2001 | V | slow_transistors_fast_passives | 1.2001 | 1.2001 | met on the schematic |
 | wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.2007 | V | slow_transistors_fast_passives | 1.2007 | 1.2007 | met on the schematic |
 | wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 2.9957 | V | slow_transistors_fast_passives | 2.9957 | 2.9957 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 2.9952 | V | slow_transistors_fast_passives | 2.9952 | 2.9952 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 2.9953 | V | slow_transistors_fast_passives | 2.9953 | 2.9953 | met on the schematic |
 | wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 2.9957 | V | slow_transistors_fast_passives temp=85 vdd=3.6 vddl=1.32 | 2.9957 | 2.9957 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 2.9952 | V | slow_transistors_fast_passives temp=85 vdd=3.6 vddl=1.32 | 2.9952 | 2.9952 | met on the schematic |
-| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 5.3192 | us | fast_transistors_slow_passives | 5.3192 | 5.3192 | met on the schematic |
-| wakeup | enable to ready high, 100 uA load | at most 20 | 13.259 | us | fast_transistors_slow_passives | 13.259 | 13.259 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 2.9953 | V | slow_transistors_fast_passives temp=85 vdd=3.6 vddl=1.32 | 2.9953 | 2.9953 | met on the schematic |
+| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 5.2799 | us | fast_transistors_slow_passives | 5.2799 | 5.2799 | met on the schematic |
+| wakeup | enable to ready high, 100 uA load | at most 20 | 13.258 | us | fast_transistors_slow_passives | 13.258 | 13.258 | met on the schematic |
 | wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2003 | V | fast_transistors_slow_passives | 1.2003 | 1.2003 | met on the schematic |
 | wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2003 | V | fast_transistors_slow_passives | 1.2003 | 1.2003 | met on the schematic |
 | wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.201 | V | fast_transistors_slow_passives | 1.201 | 1.201 | met on the schematic |
-| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 1.8133 | V | fast_transistors_slow_passives | 1.8133 | 1.8133 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 1.9717 | V | fast_transistors_slow_passives | 1.9717 | 1.9717 | met on the schematic |
+| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 1.8131 | V | fast_transistors_slow_passives | 1.8131 | 1.8131 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 1.9709 | V | fast_transistors_slow_passives | 1.9709 | 1.9709 | met on the schematic |
 | wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 3.1056 | V | fast_transistors_slow_passives temp=85 vdd=3.6 vddl=1.32 | 3.1056 | 3.1056 | met on the schematic |
 | wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.1056 | V | fast_transistors_slow_passives temp=85 vdd=3.6 vddl=1.32 | 3.1056 | 3.1056 | met on the schematic |
-| loop | loop broken at the divider, at minimum and full load | at least 45 | 83.189 | deg | slow_cold_high_supply iload=10u | 83.189 | 109.75 | met on the schematic |
-| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 64.292 | deg | slow_cold_high_supply boost=1 iload=10u | 64.292 | 96.097 | met on the schematic |
+| loop | loop broken at the divider, at minimum and full load | at least 45 | 83.188 | deg | slow_cold_high_supply iload=10u | 83.188 | 109.75 | met on the schematic |
+| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 64.291 | deg | slow_cold_high_supply boost=1 iload=10u | 64.291 | 96.097 | met on the schematic |
 | loop | loop broken at the divider, at minimum and full load | at least 45 | 82.216 | deg | slow_hot_low_supply iload=10u | 82.216 | 108.76 | met on the schematic |
-| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 62.519 | deg | slow_hot_low_supply boost=1 iload=10u | 62.519 | 95.285 | met on the schematic |
-| loop | loop broken at the divider, at minimum and full load | at least 45 | 83.01 | deg | slow_hot_high_supply iload=10u | 83.01 | 110.24 | met on the schematic |
-| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 62.101 | deg | slow_hot_high_supply boost=1 iload=10u | 62.101 | 95.647 | met on the schematic |
+| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 62.518 | deg | slow_hot_low_supply boost=1 iload=10u | 62.518 | 95.285 | met on the schematic |
+| loop | loop broken at the divider, at minimum and full load | at least 45 | 83.009 | deg | slow_hot_high_supply iload=10u | 83.009 | 110.24 | met on the schematic |
+| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 62.1 | deg | slow_hot_high_supply boost=1 iload=10u | 62.1 | 95.647 | met on the schematic |
 | loop | loop broken at the divider, at minimum and full load | at least 45 | 83.067 | deg | fast_hot_low_supply iload=10u | 83.067 | 109.19 | met on the schematic |
-| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 60.164 | deg | fast_hot_low_supply boost=1 iload=10u | 60.164 | 91.723 | met on the schematic |
-| loop | loop broken at the divider, at minimum and full load | at least 45 | 83.018 | deg | fast_cold_low_supply iload=10u | 83.018 | 108.67 | met on the schematic |
-| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 61.994 | deg | fast_cold_low_supply boost=1 iload=10u | 61.994 | 92.193 | met on the schematic |
-| loop | loop broken at the divider, at minimum and full load | at least 45 | 84.146 | deg | fast_cold_high_supply iload=10u | 84.146 | 110.75 | met on the schematic |
-| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 61.926 | deg | fast_cold_high_supply boost=1 iload=10u | 61.926 | 93.044 | met on the schematic |
-| loop | loop broken at the divider, at minimum and full load | at least 45 | 84.52 | deg | slow_transistors_fast_passives iload=10u | 84.52 | 110.88 | met on the schematic |
-| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 60.394 | deg | slow_transistors_fast_passives boost=1 iload=10u | 60.394 | 92.078 | met on the schematic |
+| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 60.164 | deg | fast_hot_low_supply boost=1 iload=10u | 60.164 | 91.722 | met on the schematic |
+| loop | loop broken at the divider, at minimum and full load | at least 45 | 83.017 | deg | fast_cold_low_supply iload=10u | 83.017 | 108.67 | met on the schematic |
+| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 61.993 | deg | fast_cold_low_supply boost=1 iload=10u | 61.993 | 92.193 | met on the schematic |
+| loop | loop broken at the divider, at minimum and full load | at least 45 | 84.145 | deg | fast_cold_high_supply iload=10u | 84.145 | 110.75 | met on the schematic |
+| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 61.925 | deg | fast_cold_high_supply boost=1 iload=10u | 61.925 | 93.043 | met on the schematic |
+| loop | loop broken at the divider, at minimum and full load | at least 45 | 84.519 | deg | slow_transistors_fast_passives iload=10u | 84.519 | 110.88 | met on the schematic |
+| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 60.393 | deg | slow_transistors_fast_passives boost=1 iload=10u | 60.393 | 92.077 | met on the schematic |
 | loop | loop broken at the divider, at minimum and full load | at least 45 | 81.577 | deg | fast_transistors_slow_passives iload=10u | 81.577 | 108.57 | met on the schematic |
 | loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 61.377 | deg | fast_transistors_slow_passives boost=1 iload=10u | 61.377 | 94.638 | met on the schematic |
-| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 0.056881 | nA | slow_cold_high_supply | 0.056881 | 0.056881 | met on the schematic |
+| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 0.056918 | nA | slow_cold_high_supply | 0.056918 | 0.056918 | met on the schematic |
 | powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 2.7771 | V | slow_cold_high_supply | 2.7771 | 2.7771 | met on the schematic |
 | powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 2.8191 | V | slow_cold_high_supply | 2.8191 | 2.8191 | met on the schematic |
 | powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 0.55339 | nA | slow_hot_low_supply | 0.55339 | 0.55339 | met on the schematic |
 | powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 1.6901 | V | slow_hot_low_supply | 1.6901 | 1.6901 | met on the schematic |
 | powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 1.6901 | V | slow_hot_low_supply | 1.6901 | 1.6901 | met on the schematic |
-| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 3.0965 | nA | slow_hot_high_supply | 3.0965 | 3.0965 | met on the schematic |
-| powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 2.8711 | V | slow_hot_high_supply | 2.8711 | 2.8711 | met on the schematic |
-| powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 2.8711 | V | slow_hot_high_supply | 2.8711 | 2.8711 | met on the schematic |
+| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 3.4603 | nA | slow_hot_high_supply | 3.4603 | 3.4603 | met on the schematic |
+| powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 2.8458 | V | slow_hot_high_supply | 2.8458 | 2.8458 | met on the schematic |
+| powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 3.1228 | V | slow_hot_high_supply | 3.1228 | 3.1228 | met on the schematic |
 | powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 4.1284 | nA | fast_hot_low_supply | 4.1284 | 4.1284 | met on the schematic |
 | powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 1.6787 | V | fast_hot_low_supply | 1.6787 | 1.6787 | met on the schematic |
 | powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 1.6927 | V | fast_hot_low_supply | 1.6927 | 1.6927 | met on the schematic |
-| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 0.023023 | nA | fast_cold_low_supply | 0.023023 | 0.023023 | met on the schematic |
+| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 0.023032 | nA | fast_cold_low_supply | 0.023032 | 0.023032 | met on the schematic |
 | powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 1.7717 | V | fast_cold_low_supply | 1.7717 | 1.7717 | met on the schematic |
 | powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 1.7717 | V | fast_cold_low_supply | 1.7717 | 1.7717 | met on the schematic |
 | powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 1.921 | nA | fast_cold_high_supply | 1.921 | 1.921 | met on the schematic |
 | powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 2.896 | V | fast_cold_high_supply | 2.896 | 2.896 | met on the schematic |
 | powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 2.9259 | V | fast_cold_high_supply | 2.9259 | 2.9259 | met on the schematic |
-| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 3.0964 | nA | slow_transistors_fast_passives | 3.0964 | 3.0964 | met on the schematic |
+| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 3.0965 | nA | slow_transistors_fast_passives | 3.0965 | 3.0965 | met on the schematic |
 | powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 2.8711 | V | slow_transistors_fast_passives | 2.8711 | 2.8711 | met on the schematic |
 | powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 2.8711 | V | slow_transistors_fast_passives | 2.8711 | 2.8711 | met on the schematic |
 | powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 4.1284 | nA | fast_transistors_slow_passives | 4.1284 | 4.1284 | met on the schematic |
 | powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 1.6787 | V | fast_transistors_slow_passives | 1.6787 | 1.6787 | met on the schematic |
 | powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 1.6926 | V | fast_transistors_slow_passives | 1.6926 | 1.6926 | met on the schematic |
-| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.028919 | V | slow_cold_high_supply | 0.028919 | 0.028919 | met on the schematic |
-| vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 3.0101 | V | slow_cold_high_supply | 3.0101 | 3.0101 | met on the schematic |
-| vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 3.0733 | V | slow_cold_high_supply | 3.0733 | 3.0733 | met on the schematic |
-| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.030538 | V | slow_hot_low_supply | 0.030538 | 0.030538 | met on the schematic |
-| vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 1.5127 | V | slow_hot_low_supply | 1.5127 | 1.5127 | met on the schematic |
-| vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 1.7047 | V | slow_hot_low_supply | 1.7047 | 1.7047 | met on the schematic |
-| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.064883 | V | slow_hot_high_supply | 0.064883 | 0.064883 | met on the schematic |
-| vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 3.0043 | V | slow_hot_high_supply | 3.0043 | 3.0043 | met on the schematic |
-| vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 3.0043 | V | slow_hot_high_supply | 3.0043 | 3.0043 | met on the schematic |
-| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.024065 | V | fast_hot_low_supply | 0.024065 | 0.024065 | met on the schematic |
-| vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 1.4851 | V | fast_hot_low_supply | 1.4851 | 1.4851 | met on the schematic |
-| vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 1.7003 | V | fast_hot_low_supply | 1.7003 | 1.7003 | met on the schematic |
-| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.016357 | V | fast_cold_low_supply | 0.016357 | 0.016357 | met on the schematic |
-| vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 1.4531 | V | fast_cold_low_supply | 1.4531 | 1.4531 | met on the schematic |
-| vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 1.6955 | V | fast_cold_low_supply | 1.6955 | 1.6955 | met on the schematic |
-| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.038527 | V | fast_cold_high_supply | 0.038527 | 0.038527 | met on the schematic |
-| vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 2.8847 | V | fast_cold_high_supply | 2.8847 | 2.8847 | met on the schematic |
-| vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 2.8847 | V | fast_cold_high_supply | 2.8847 | 2.8847 | met on the schematic |
-| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.079604 | V | slow_transistors_fast_passives | 0.079604 | 0.079604 | met on the schematic |
-| vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 2.9224 | V | slow_transistors_fast_passives | 2.9224 | 2.9224 | met on the schematic |
-| vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 2.9224 | V | slow_transistors_fast_passives | 2.9224 | 2.9224 | met on the schematic |
-| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.019707 | V | fast_transistors_slow_passives | 0.019707 | 0.019707 | met on the schematic |
-| vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 1.5239 | V | fast_transistors_slow_passives | 1.5239 | 1.5239 | met on the schematic |
-| vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 1.7052 | V | fast_transistors_slow_passives | 1.7052 | 1.7052 | met on the schematic |
+| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.028917 | V | slow_cold_high_supply | 0.028917 | 0.028917 | met on the schematic |
+| vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 3.0218 | V | slow_cold_high_supply | 3.0218 | 3.0218 | met on the schematic |
+| vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 3.0942 | V | slow_cold_high_supply | 3.0942 | 3.0942 | met on the schematic |
+| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.029482 | V | slow_hot_low_supply | 0.029482 | 0.029482 | met on the schematic |
+| vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 1.5211 | V | slow_hot_low_supply | 1.5211 | 1.5211 | met on the schematic |
+| vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 1.7048 | V | slow_hot_low_supply | 1.7048 | 1.7048 | met on the schematic |
+| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.062867 | V | slow_hot_high_supply | 0.062867 | 0.062867 | met on the schematic |
+| vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 3.0221 | V | slow_hot_high_supply | 3.0221 | 3.0221 | met on the schematic |
+| vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 3.0221 | V | slow_hot_high_supply | 3.0221 | 3.0221 | met on the schematic |
+| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.022999 | V | fast_hot_low_supply | 0.022999 | 0.022999 | met on the schematic |
+| vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 1.4947 | V | fast_hot_low_supply | 1.4947 | 1.4947 | met on the schematic |
+| vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 1.7012 | V | fast_hot_low_supply | 1.7012 | 1.7012 | met on the schematic |
+| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.01541 | V | fast_cold_low_supply | 0.01541 | 0.01541 | met on the schematic |
+| vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 1.464 | V | fast_cold_low_supply | 1.464 | 1.464 | met on the schematic |
+| vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 1.6947 | V | fast_cold_low_supply | 1.6947 | 1.6947 | met on the schematic |
+| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.036549 | V | fast_cold_high_supply | 0.036549 | 0.036549 | met on the schematic |
+| vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 2.9105 | V | fast_cold_high_supply | 2.9105 | 2.9105 | met on the schematic |
+| vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 2.9105 | V | fast_cold_high_supply | 2.9105 | 2.9105 | met on the schematic |
+| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.076297 | V | slow_transistors_fast_passives | 0.076297 | 0.076297 | met on the schematic |
+| vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 2.9477 | V | slow_transistors_fast_passives | 2.9477 | 2.9477 | met on the schematic |
+| vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 2.9477 | V | slow_transistors_fast_passives | 2.9477 | 2.9477 | met on the schematic |
+| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.019087 | V | fast_transistors_slow_passives | 0.019087 | 0.019087 | met on the schematic |
+| vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 1.531 | V | fast_transistors_slow_passives | 1.531 | 1.531 | met on the schematic |
+| vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 1.7059 | V | fast_transistors_slow_passives | 1.7059 | 1.7059 | met on the schematic |
 | loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 38.293 | mV | slow_cold_high_supply | 38.293 | 38.293 | met on the schematic |
 | loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 59.274 | mV | slow_hot_low_supply | 59.274 | 59.274 | met on the schematic |
 | loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 58.267 | mV | slow_hot_high_supply | 58.267 | 58.267 | met on the schematic |
 | loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 50.752 | mV | fast_hot_low_supply | 50.752 | 50.752 | met on the schematic |
 | loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 33.353 | mV | fast_cold_low_supply | 33.353 | 33.353 | met on the schematic |
-| loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 32.387 | mV | fast_cold_high_supply | 32.387 | 32.387 | met on the schematic |
+| loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 32.388 | mV | fast_cold_high_supply | 32.388 | 32.388 | met on the schematic |
 | loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 52.006 | mV | slow_transistors_fast_passives | 52.006 | 52.006 | met on the schematic |
 | loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 56.846 | mV | fast_transistors_slow_passives | 56.846 | 56.846 | met on the schematic |
 | quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.0869 | uA | slow_cold_high_supply | 4.0869 | 4.0869 | met on the schematic |
 | quiescent | stretch goal for quiescent current | at most 5 | 4.0869 | uA | slow_cold_high_supply | 4.0869 | 4.0869 | met on the schematic (stretch) |
-| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.3578 | uA | slow_hot_low_supply | 4.3578 | 4.3578 | met on the schematic |
-| quiescent | stretch goal for quiescent current | at most 5 | 4.3578 | uA | slow_hot_low_supply | 4.3578 | 4.3578 | met on the schematic (stretch) |
+| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.3579 | uA | slow_hot_low_supply | 4.3579 | 4.3579 | met on the schematic |
+| quiescent | stretch goal for quiescent current | at most 5 | 4.3579 | uA | slow_hot_low_supply | 4.3579 | 4.3579 | met on the schematic (stretch) |
 | quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.361 | uA | slow_hot_high_supply | 4.361 | 4.361 | met on the schematic |
 | quiescent | stretch goal for quiescent current | at most 5 | 4.361 | uA | slow_hot_high_supply | 4.361 | 4.361 | met on the schematic (stretch) |
-| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 5.0076 | uA | fast_hot_low_supply | 5.0076 | 5.0076 | met on the schematic |
-| quiescent | stretch goal for quiescent current | at most 5 | 5.0076 | uA | fast_hot_low_supply | 5.0076 | 5.0076 | missed on the schematic (stretch) |
+| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 5.0078 | uA | fast_hot_low_supply | 5.0078 | 5.0078 | met on the schematic |
+| quiescent | stretch goal for quiescent current | at most 5 | 5.0078 | uA | fast_hot_low_supply | 5.0078 | 5.0078 | missed on the schematic (stretch) |
 | quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.6194 | uA | fast_cold_low_supply | 4.6194 | 4.6194 | met on the schematic |
 | quiescent | stretch goal for quiescent current | at most 5 | 4.6194 | uA | fast_cold_low_supply | 4.6194 | 4.6194 | met on the schematic (stretch) |
 | quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.6213 | uA | fast_cold_high_supply | 4.6213 | 4.6213 | met on the schematic |
 | quiescent | stretch goal for quiescent current | at most 5 | 4.6213 | uA | fast_cold_high_supply | 4.6213 | 4.6213 | met on the schematic (stretch) |
 | quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.9718 | uA | slow_transistors_fast_passives | 4.9718 | 4.9718 | met on the schematic |
 | quiescent | stretch goal for quiescent current | at most 5 | 4.9718 | uA | slow_transistors_fast_passives | 4.9718 | 4.9718 | met on the schematic (stretch) |
-| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.3966 | uA | fast_transistors_slow_passives | 4.3966 | 4.3966 | met on the schematic |
-| quiescent | stretch goal for quiescent current | at most 5 | 4.3966 | uA | fast_transistors_slow_passives | 4.3966 | 4.3966 | met on the schematic (stretch) |
+| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.3968 | uA | fast_transistors_slow_passives | 4.3968 | 4.3968 | met on the schematic |
+| quiescent | stretch goal for quiescent current | at most 5 | 4.3968 | uA | fast_transistors_slow_passives | 4.3968 | 4.3968 | met on the schematic (stretch) |
 | regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.035763 | % | slow_cold_high_supply vdd=1.8 | 0.0060458 | 0.035763 | met on the schematic |
 | regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.037809 | % | slow_hot_low_supply vdd=1.8 | 0.011619 | 0.037809 | met on the schematic |
 | regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.037809 | % | slow_hot_high_supply vdd=1.8 | 0.011619 | 0.037809 | met on the schematic |
 | regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.034348 | % | fast_hot_low_supply vdd=1.8 | 0.014448 | 0.034348 | met on the schematic |
-| regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.029717 | % | fast_cold_low_supply vdd=1.8 | 0.0070814 | 0.029717 | met on the schematic |
+| regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.029714 | % | fast_cold_low_supply vdd=1.8 | 0.0070814 | 0.029714 | met on the schematic |
 | regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.029567 | % | fast_cold_high_supply vdd=1.8 | 0.0070814 | 0.029567 | met on the schematic |
 | regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.037699 | % | slow_transistors_fast_passives vdd=1.8 | 0.01151 | 0.037699 | met on the schematic |
 | regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.034509 | % | fast_transistors_slow_passives vdd=1.8 | 0.014612 | 0.034509 | met on the schematic |
@@ -298,141 +297,141 @@ These runs reached their operating point only through ngspice's transient fallba
 | Figure | slow_cold_high_supply | slow_hot_low_supply | slow_hot_high_supply | fast_hot_low_supply | fast_cold_low_supply | fast_cold_high_supply | slow_transistors_fast_passives | fast_transistors_slow_passives |
 |---|---|---|---|---|---|---|---|---|
 | lvl_pgup_b_pd | 1.6245 | 0.1708 | 1.5627 | 0.15887 | 0.20523 | 1.6099 | 1.5627 | 0.15887 |
-| lvl_pgup_b_after | 1.7322 | 0.30943 | 1.5599 | 0.1998 | 0.35496 | 1.615 | 1.5575 | 0.20164 |
+| lvl_pgup_b_after | 1.7327 | 0.30932 | 1.5593 | 0.1999 | 0.35437 | 1.6152 | 1.557 | 0.20173 |
 | lvl_pgup_b_en | 3.6 | 1.8 | 3.6 | 1.8 | 1.8 | 3.6 | 3.6 | 1.8 |
-| lvl_en_hv_pd | 9.1134e-12 | 1.9175e-08 | 1.3188e-08 | 1.189e-07 | 7.1932e-11 | 3.281e-10 | 1.3188e-08 | 1.189e-07 |
+| lvl_en_hv_pd | 1.8747e-09 | 3.0164e-06 | 2.0904e-06 | 1.9747e-05 | 1.6547e-08 | 6.4792e-08 | 2.0904e-06 | 1.9747e-05 |
 | lvl_en_hv_en | 3.6 | 1.8 | 3.6 | 1.8 | 1.8 | 3.6 | 3.6 | 1.8 |
 | lvl_gl_pd_pd | 1.32 | 1.08 | 1.32 | 1.08 | 1.08 | 1.32 | 1.32 | 1.08 |
-| lvl_gl_pd_en | 3.2658e-11 | 4.9938e-08 | 3.2986e-08 | 4.4928e-07 | 1.2036e-10 | 9.4485e-11 | 3.2986e-08 | 4.4928e-07 |
+| lvl_gl_pd_en | 4.2381e-11 | 4.9977e-08 | 3.3012e-08 | 4.4931e-07 | 1.3152e-10 | 1.0228e-10 | 3.3012e-08 | 4.4931e-07 |
 | lvl_bias_p_pd | 1.2988 | 0.10993 | 1.3712 | 0.12127 | 0.028304 | 1.3103 | 1.3712 | 0.12127 |
-| lvl_bias_p_en | 1.5144 | 0.21276 | 1.5557 | 0.22528 | 0.15629 | 1.555 | 1.5821 | 0.2135 |
-| lvl_bias_p_after | 1.31 | 0.12034 | 1.3537 | 0.11485 | 0.044267 | 1.2982 | 1.3523 | 0.11623 |
+| lvl_bias_p_en | 1.5447 | 0.21233 | 1.5927 | 0.22498 | 0.15508 | 1.5973 | 1.6238 | 0.21353 |
+| lvl_bias_p_after | 1.3083 | 0.11996 | 1.3517 | 0.11487 | 0.043572 | 1.2974 | 1.3503 | 0.11622 |
 | lvl_boost_hv_on | 2.6759 | 1.7965 | 2.4075 | 1.7744 | 1.7991 | 2.3706 | 2.4075 | 1.7744 |
-| lvl_boost_hv_off | 5.7883e-06 | 1.9335e-05 | 1.2575e-05 | 1.3129e-05 | 6.3164e-06 | 4.3317e-06 | 1.1906e-05 | 1.3816e-05 |
-| lvl_boost_hv_pd | 1.2483e-06 | 4.5531e-06 | 2.8218e-06 | 3.1582e-06 | 1.3575e-06 | 9.104e-07 | 2.7004e-06 | 3.2972e-06 |
-| lvl_boost_b_on | 6.0954e-12 | 1.8492e-08 | 1.2233e-08 | 1.1642e-07 | 2.5107e-11 | 2.03e-11 | 1.2233e-08 | 1.1642e-07 |
+| lvl_boost_hv_off | 5.7875e-06 | 1.9333e-05 | 1.2574e-05 | 1.3123e-05 | 6.3156e-06 | 4.3286e-06 | 1.19e-05 | 1.3811e-05 |
+| lvl_boost_hv_pd | 1.2476e-06 | 4.5519e-06 | 2.8192e-06 | 3.1576e-06 | 1.3568e-06 | 9.0987e-07 | 2.6982e-06 | 3.2966e-06 |
+| lvl_boost_b_on | 6.0909e-12 | 1.8492e-08 | 1.2233e-08 | 1.1642e-07 | 2.5103e-11 | 2.043e-11 | 1.2234e-08 | 1.1642e-07 |
 | lvl_boost_b_off | 1.32 | 1.08 | 1.32 | 1.08 | 1.08 | 1.32 | 1.32 | 1.08 |
-| t_pd_fall | 2.0025e-06 | 2.0025e-06 | 2.0025e-06 | 2.0025e-06 | 2.0025e-06 | 2.0025e-06 | 2.0025e-06 | 2.0025e-06 |
-| t_pd_rise | 6.0075e-06 | 6.0075e-06 | 6.0075e-06 | 6.0075e-06 | 6.0075e-06 | 6.0075e-06 | 6.0075e-06 | 6.0075e-06 |
-| t_pgup_b_rise | 2.0216e-06 | 2.0431e-06 | 2.0242e-06 | 2.0247e-06 | 2.0234e-06 | 2.015e-06 | 2.0234e-06 | 2.0257e-06 |
-| t_en_hv_rise | 2.0086e-06 | 2.0145e-06 | 2.0088e-06 | 2.0085e-06 | 2.0085e-06 | 2.0062e-06 | 2.0082e-06 | 2.0091e-06 |
-| t_gl_pd_fall | 2.0123e-06 | 2.0317e-06 | 2.0136e-06 | 2.016e-06 | 2.0152e-06 | 2.0083e-06 | 2.0124e-06 | 2.0177e-06 |
-| t_pgup_b_fall | 6.0093e-06 | 6.0106e-06 | 6.0093e-06 | 6.0096e-06 | 6.0096e-06 | 6.0088e-06 | 6.0093e-06 | 6.0097e-06 |
-| t_en_hv_fall | 6.016e-06 | 6.0234e-06 | 6.0205e-06 | 6.0166e-06 | 6.0124e-06 | 6.0134e-06 | 6.0195e-06 | 6.0172e-06 |
-| t_gl_pd_rise | 6.01e-06 | 6.0116e-06 | 6.0102e-06 | 6.0102e-06 | 6.0101e-06 | 6.0092e-06 | 6.0101e-06 | 6.0102e-06 |
-| lvl_en_hv_release | 3.3908 | 1.8048 | 3.4604 | 1.8071 | 1.8051 | 3.3972 | 3.4687 | 1.8055 |
+| t_pd_fall | 2.0025e-06 | 2.0025e-06 | 2.0025e-06 | 2.0025e-06 | 2.0025e-06 | 2.0026e-06 | 2.0025e-06 | 2.0025e-06 |
+| t_pd_rise | 6.0075e-06 | 6.0075e-06 | 6.0075e-06 | 6.0075e-06 | 6.0075e-06 | 6.0076e-06 | 6.0075e-06 | 6.0075e-06 |
+| t_pgup_b_rise | 2.0225e-06 | 2.0436e-06 | 2.0252e-06 | 2.0249e-06 | 2.0237e-06 | 2.0157e-06 | 2.0246e-06 | 2.0259e-06 |
+| t_en_hv_rise | 2.0088e-06 | 2.0148e-06 | 2.0091e-06 | 2.0087e-06 | 2.0087e-06 | 2.0063e-06 | 2.0084e-06 | 2.0093e-06 |
+| t_gl_pd_fall | 2.0145e-06 | 2.0425e-06 | 2.0167e-06 | 2.0212e-06 | 2.0196e-06 | 2.0098e-06 | 2.0154e-06 | 2.0231e-06 |
+| t_pgup_b_fall | 6.0093e-06 | 6.0106e-06 | 6.0093e-06 | 6.0097e-06 | 6.0096e-06 | 6.0088e-06 | 6.0093e-06 | 6.0097e-06 |
+| t_en_hv_fall | 6.2075e-06 | 6.073e-06 | 6.1844e-06 | 6.0412e-06 | 6.033e-06 | 6.1038e-06 | 6.1695e-06 | 6.0447e-06 |
+| t_gl_pd_rise | 6.0117e-06 | 6.0148e-06 | 6.0122e-06 | 6.0122e-06 | 6.0118e-06 | 6.0102e-06 | 6.0121e-06 | 6.0122e-06 |
+| lvl_en_hv_release | 3.5418 | 1.8007 | 3.5704 | 1.8024 | 1.8029 | 3.5513 | 3.577 | 1.8019 |
 | t_boost_fall | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 |
-| t_boost_hv_rise | 2.1619e-06 | 2.2838e-06 | 2.1621e-06 | 2.185e-06 | 2.1935e-06 | 2.1019e-06 | 2.157e-06 | 2.1918e-06 |
+| t_boost_hv_rise | 2.1619e-06 | 2.2838e-06 | 2.1624e-06 | 2.185e-06 | 2.1935e-06 | 2.1021e-06 | 2.1573e-06 | 2.1918e-06 |
 | t_boost_hv_fall | 4.009e-06 | 4.0137e-06 | 4.0091e-06 | 4.0089e-06 | 4.0088e-06 | 4.0066e-06 | 4.0085e-06 | 4.0095e-06 |
-| i_vin_pd | 3.3233e-10 | 5.5788e-10 | 3.0017e-09 | 1.44e-09 | 2.8928e-10 | 1.266e-09 | 2.9844e-09 | 1.4483e-09 |
-| i_vin_en | 1.5906e-09 | 2.2242e-09 | 4.5882e-09 | 2.7997e-09 | 1.4647e-09 | 2.3923e-09 | 4.4979e-09 | 2.9373e-09 |
-| i_vin_boost | 8.9647e-07 | 2.0868e-07 | 8.7118e-07 | 4.0574e-07 | 2.8927e-07 | 1.3535e-06 | 8.7111e-07 | 4.0585e-07 |
-| i_vddl_pd | 2.3426e-11 | 1.4561e-10 | 1.1602e-09 | 9.8112e-10 | 1.1925e-11 | 6.0956e-10 | 1.159e-09 | 9.8067e-10 |
-| i_vddl_en | -6.4553e-11 | 1.7755e-12 | 1.0489e-09 | 8.4405e-10 | -9.4547e-11 | 5.0172e-10 | 1.0538e-09 | 8.4096e-10 |
+| i_vin_pd | 3.3211e-10 | 5.5735e-10 | 3.0147e-09 | 1.4396e-09 | 2.885e-10 | 1.2699e-09 | 2.997e-09 | 1.4482e-09 |
+| i_vin_en | 1.5936e-09 | 2.2156e-09 | 4.5797e-09 | 2.7873e-09 | 1.4538e-09 | 2.3828e-09 | 4.4838e-09 | 2.9281e-09 |
+| i_vin_boost | 8.9649e-07 | 2.0867e-07 | 8.7118e-07 | 4.0574e-07 | 2.8926e-07 | 1.3535e-06 | 8.711e-07 | 4.0585e-07 |
+| i_vddl_pd | 2.2114e-11 | 1.4758e-10 | 1.16e-09 | 9.8124e-10 | 1.2053e-11 | 6.0953e-10 | 1.1588e-09 | 9.8081e-10 |
+| i_vddl_en | -6.0988e-11 | 1.6074e-12 | 1.048e-09 | 8.4277e-10 | -9.4519e-11 | 5.0211e-10 | 1.0531e-09 | 8.3968e-10 |
 | pgup_b_pd_v | 1.6245 | 0.1708 | 1.5627 | 0.15887 | 0.20523 | 1.6099 | 1.5627 | 0.15887 |
 | pgup_b_en_v | 3.6 | 1.8 | 3.6 | 1.8 | 1.8 | 3.6 | 3.6 | 1.8 |
-| en_hv_pd_v | 9.1134e-12 | 1.9175e-08 | 1.3188e-08 | 1.189e-07 | 7.1932e-11 | 3.281e-10 | 1.3188e-08 | 1.189e-07 |
+| en_hv_pd_v | 1.8747e-09 | 3.0164e-06 | 2.0904e-06 | 1.9747e-05 | 1.6547e-08 | 6.4792e-08 | 2.0904e-06 | 1.9747e-05 |
 | en_hv_en_v | 3.6 | 1.8 | 3.6 | 1.8 | 1.8 | 3.6 | 3.6 | 1.8 |
 | gl_pd_pd_v | 1.32 | 1.08 | 1.32 | 1.08 | 1.08 | 1.32 | 1.32 | 1.08 |
-| gl_pd_en_v | 3.2658e-11 | 4.9938e-08 | 3.2986e-08 | 4.4928e-07 | 1.2036e-10 | 9.4485e-11 | 3.2986e-08 | 4.4928e-07 |
+| gl_pd_en_v | 4.2381e-11 | 4.9977e-08 | 3.3012e-08 | 4.4931e-07 | 1.3152e-10 | 1.0228e-10 | 3.3012e-08 | 4.4931e-07 |
 | pgup_b_drop_pd_v | 1.9755 | 1.6292 | 2.0373 | 1.6411 | 1.5948 | 1.9901 | 2.0373 | 1.6411 |
-| pgup_b_drop_after_v | 1.8678 | 1.4906 | 2.0401 | 1.6002 | 1.445 | 1.985 | 2.0425 | 1.5984 |
-| pgup_b_drop_en_v | 7e-06 | 1.6e-05 | 2e-05 | 1.7e-05 | 6e-06 | 9e-06 | 2.2e-05 | 1.6e-05 |
-| en_hv_drop_en_v | 1e-06 | 2e-06 | 2e-06 | 1e-06 | 1e-06 | 1e-06 | 2e-06 | 2e-06 |
+| pgup_b_drop_after_v | 1.8673 | 1.4907 | 2.0407 | 1.6001 | 1.4456 | 1.9848 | 2.043 | 1.5983 |
+| pgup_b_drop_en_v | 7e-06 | 1.6e-05 | 2e-05 | 1.7e-05 | 6e-06 | 1e-05 | 2.2e-05 | 1.6e-05 |
+| en_hv_drop_en_v | 1e-06 | 2e-06 | 2e-06 | 1e-06 | 1e-06 | 1e-06 | 2e-06 | 1e-06 |
 | gl_pd_drop_pd_v | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | bias_p_drop_pd_v | 2.3012 | 1.6901 | 2.2288 | 1.6787 | 1.7717 | 2.2897 | 2.2288 | 1.6787 |
-| bias_p_drop_en_v | 2.0856 | 1.5872 | 2.0443 | 1.5747 | 1.6437 | 2.045 | 2.0179 | 1.5865 |
-| bias_p_drop_after_v | 2.29 | 1.6797 | 2.2463 | 1.6852 | 1.7557 | 2.3018 | 2.2477 | 1.6838 |
+| bias_p_drop_en_v | 2.0553 | 1.5877 | 2.0073 | 1.575 | 1.6449 | 2.0027 | 1.9762 | 1.5865 |
+| bias_p_drop_after_v | 2.2917 | 1.68 | 2.2483 | 1.6851 | 1.7564 | 2.3026 | 2.2497 | 1.6838 |
 | boost_hv_on_v | 2.6759 | 1.7965 | 2.4075 | 1.7744 | 1.7991 | 2.3706 | 2.4075 | 1.7744 |
-| boost_hv_off_v | 5.7883e-06 | 1.9335e-05 | 1.2575e-05 | 1.3129e-05 | 6.3164e-06 | 4.3317e-06 | 1.1906e-05 | 1.3816e-05 |
-| boost_hv_pd_v | 1.2483e-06 | 4.5531e-06 | 2.8218e-06 | 3.1582e-06 | 1.3575e-06 | 9.104e-07 | 2.7004e-06 | 3.2972e-06 |
-| boost_b_on_v | 6.0954e-12 | 1.8492e-08 | 1.2233e-08 | 1.1642e-07 | 2.5107e-11 | 2.03e-11 | 1.2233e-08 | 1.1642e-07 |
+| boost_hv_off_v | 5.7875e-06 | 1.9333e-05 | 1.2574e-05 | 1.3123e-05 | 6.3156e-06 | 4.3286e-06 | 1.19e-05 | 1.3811e-05 |
+| boost_hv_pd_v | 1.2476e-06 | 4.5519e-06 | 2.8192e-06 | 3.1576e-06 | 1.3568e-06 | 9.0987e-07 | 2.6982e-06 | 3.2966e-06 |
+| boost_b_on_v | 6.0909e-12 | 1.8492e-08 | 1.2233e-08 | 1.1642e-07 | 2.5103e-11 | 2.043e-11 | 1.2234e-08 | 1.1642e-07 |
 | boost_b_off_v | 1.32 | 1.08 | 1.32 | 1.08 | 1.08 | 1.32 | 1.32 | 1.08 |
-| pgup_b_rise_ns | 19.103 | 40.624 | 21.643 | 22.128 | 20.91 | 12.506 | 20.838 | 23.184 |
-| en_hv_rise_ns | 6.053 | 11.937 | 6.31 | 5.945 | 5.994 | 3.625 | 5.668 | 6.597 |
-| gl_pd_fall_ns | 9.822 | 29.164 | 11.109 | 13.508 | 12.692 | 5.766 | 9.841 | 15.201 |
-| pgup_b_fall_ns | 1.759 | 3.077 | 1.809 | 2.101 | 2.045 | 1.217 | 1.78 | 2.143 |
-| en_hv_fall_ns | 8.478 | 15.843 | 13.006 | 9.027 | 4.871 | 5.815 | 11.966 | 9.672 |
-| gl_pd_rise_ns | 2.523 | 4.044 | 2.661 | 2.644 | 2.596 | 1.614 | 2.584 | 2.721 |
-| order_margin_ns | 3.769 | 17.227 | 4.799 | 7.563 | 6.698 | 2.141 | 4.173 | 8.604 |
-| en_hv_at_release_v | 3.3908 | 1.8048 | 3.4604 | 1.8071 | 1.8051 | 3.3972 | 3.4687 | 1.8055 |
-| boost_hv_rise_ns | 159.41 | 281.27 | 159.59 | 182.5 | 190.93 | 99.378 | 154.51 | 189.25 |
-| boost_hv_fall_ns | 6.438 | 11.193 | 6.57 | 6.386 | 6.295 | 4.059 | 6.011 | 6.998 |
-| ivin_pd_na | 0.33233 | 0.55788 | 3.0017 | 1.44 | 0.28928 | 1.266 | 2.9844 | 1.4483 |
-| ivin_en_na | 1.5906 | 2.2242 | 4.5882 | 2.7997 | 1.4647 | 2.3923 | 4.4979 | 2.9373 |
-| ivin_boost_na | 896.47 | 208.68 | 871.18 | 405.74 | 289.27 | 1353.5 | 871.11 | 405.85 |
-| ivddl_pd_na | 0.023426 | 0.14561 | 1.1602 | 0.98112 | 0.011925 | 0.60956 | 1.159 | 0.98067 |
-| ivddl_en_na | 0.064553 | 0.0017755 | 1.0489 | 0.84405 | 0.094547 | 0.50172 | 1.0538 | 0.84096 |
-| vgs_max_v | 3.0165 | 1.7971 | 3.1354 | 1.832 | 1.8584 | 3.1267 | 3.1285 | 1.8196 |
-| vgd_max_v | 3.0161 | 1.8934 | 3.1345 | 1.9427 | 1.9168 | 3.1264 | 3.1275 | 1.9298 |
+| pgup_b_rise_ns | 20.009 | 41.028 | 22.669 | 22.326 | 21.154 | 13.148 | 22.022 | 23.35 |
+| en_hv_rise_ns | 6.242 | 12.257 | 6.535 | 6.12 | 6.141 | 3.743 | 5.888 | 6.774 |
+| gl_pd_fall_ns | 11.952 | 40.012 | 14.14 | 18.652 | 17.031 | 7.238 | 12.805 | 20.55 |
+| pgup_b_fall_ns | 1.761 | 3.104 | 1.807 | 2.108 | 2.058 | 1.218 | 1.777 | 2.153 |
+| en_hv_fall_ns | 199.92 | 65.491 | 176.81 | 33.696 | 25.423 | 96.266 | 161.92 | 37.125 |
+| gl_pd_rise_ns | 4.17 | 7.304 | 4.627 | 4.611 | 4.293 | 2.679 | 4.545 | 4.693 |
+| order_margin_ns | 5.71 | 27.755 | 7.605 | 12.532 | 10.89 | 3.495 | 6.917 | 13.776 |
+| en_hv_at_release_v | 3.5418 | 1.8007 | 3.5704 | 1.8024 | 1.8029 | 3.5513 | 3.577 | 1.8019 |
+| boost_hv_rise_ns | 159.34 | 281.28 | 159.83 | 182.5 | 190.94 | 99.542 | 154.76 | 189.24 |
+| boost_hv_fall_ns | 6.44 | 11.177 | 6.564 | 6.387 | 6.3 | 4.055 | 6.003 | 6.999 |
+| ivin_pd_na | 0.33211 | 0.55735 | 3.0147 | 1.4396 | 0.2885 | 1.2699 | 2.997 | 1.4482 |
+| ivin_en_na | 1.5936 | 2.2156 | 4.5797 | 2.7873 | 1.4538 | 2.3828 | 4.4838 | 2.9281 |
+| ivin_boost_na | 896.49 | 208.67 | 871.18 | 405.74 | 289.26 | 1353.5 | 871.1 | 405.85 |
+| ivddl_pd_na | 0.022114 | 0.14758 | 1.16 | 0.98124 | 0.012053 | 0.60953 | 1.1588 | 0.98081 |
+| ivddl_en_na | 0.060988 | 0.0016074 | 1.048 | 0.84277 | 0.094519 | 0.50211 | 1.0531 | 0.83968 |
+| vgs_max_v | 2.931 | 1.7971 | 3.0257 | 1.83 | 1.8506 | 3.0305 | 3.0262 | 1.8182 |
+| vgd_max_v | 2.9307 | 1.8924 | 3.0252 | 1.9416 | 1.9154 | 3.0303 | 3.0257 | 1.9289 |
 | lvl_pgup_b_pd (temp=85 vdd=3.6 vddl=1.32) | 1.5627 | 1.5627 | 1.5627 | 1.5607 | 1.5607 | 1.5607 | 1.5627 | 1.5607 |
-| lvl_pgup_b_after (temp=85 vdd=3.6 vddl=1.32) | 1.5599 | 1.5599 | 1.5599 | 1.5455 | 1.5455 | 1.5455 | 1.5575 | 1.544 |
+| lvl_pgup_b_after (temp=85 vdd=3.6 vddl=1.32) | 1.5593 | 1.5593 | 1.5593 | 1.5423 | 1.5423 | 1.5423 | 1.557 | 1.5407 |
 | lvl_pgup_b_en (temp=85 vdd=3.6 vddl=1.32) | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 |
-| lvl_en_hv_pd (temp=85 vdd=3.6 vddl=1.32) | 1.3188e-08 | 1.3188e-08 | 1.3188e-08 | 9.2314e-08 | 9.2314e-08 | 9.2314e-08 | 1.3188e-08 | 9.2314e-08 |
+| lvl_en_hv_pd (temp=85 vdd=3.6 vddl=1.32) | 2.0904e-06 | 2.0904e-06 | 2.0904e-06 | 1.4839e-05 | 1.4839e-05 | 1.4839e-05 | 2.0904e-06 | 1.4839e-05 |
 | lvl_en_hv_en (temp=85 vdd=3.6 vddl=1.32) | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 |
 | lvl_gl_pd_pd (temp=85 vdd=3.6 vddl=1.32) | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 |
-| lvl_gl_pd_en (temp=85 vdd=3.6 vddl=1.32) | 3.2986e-08 | 3.2986e-08 | 3.2986e-08 | 3.2525e-07 | 3.2525e-07 | 3.2525e-07 | 3.2986e-08 | 3.2525e-07 |
+| lvl_gl_pd_en (temp=85 vdd=3.6 vddl=1.32) | 3.3012e-08 | 3.3012e-08 | 3.3012e-08 | 3.2527e-07 | 3.2527e-07 | 3.2527e-07 | 3.3012e-08 | 3.2527e-07 |
 | lvl_bias_p_pd (temp=85 vdd=3.6 vddl=1.32) | 1.3712 | 1.3712 | 1.3712 | 1.4143 | 1.4143 | 1.4143 | 1.3712 | 1.4143 |
-| lvl_bias_p_en (temp=85 vdd=3.6 vddl=1.32) | 1.5557 | 1.5557 | 1.5557 | 1.542 | 1.542 | 1.542 | 1.5821 | 1.5291 |
-| lvl_bias_p_after (temp=85 vdd=3.6 vddl=1.32) | 1.3537 | 1.3537 | 1.3537 | 1.403 | 1.403 | 1.403 | 1.3523 | 1.4011 |
+| lvl_bias_p_en (temp=85 vdd=3.6 vddl=1.32) | 1.5927 | 1.5927 | 1.5927 | 1.5923 | 1.5923 | 1.5923 | 1.6238 | 1.572 |
+| lvl_bias_p_after (temp=85 vdd=3.6 vddl=1.32) | 1.3517 | 1.3517 | 1.3517 | 1.4 | 1.4 | 1.4 | 1.3503 | 1.3979 |
 | lvl_boost_hv_on (temp=85 vdd=3.6 vddl=1.32) | 2.4075 | 2.4075 | 2.4075 | 2.1121 | 2.1121 | 2.1121 | 2.4075 | 2.1121 |
-| lvl_boost_hv_off (temp=85 vdd=3.6 vddl=1.32) | 1.2575e-05 | 1.2575e-05 | 1.2575e-05 | 1.0006e-05 | 1.0006e-05 | 1.0006e-05 | 1.1906e-05 | 1.0466e-05 |
-| lvl_boost_hv_pd (temp=85 vdd=3.6 vddl=1.32) | 2.8218e-06 | 2.8218e-06 | 2.8218e-06 | 2.0556e-06 | 2.0556e-06 | 2.0556e-06 | 2.7004e-06 | 2.1371e-06 |
-| lvl_boost_b_on (temp=85 vdd=3.6 vddl=1.32) | 1.2233e-08 | 1.2233e-08 | 1.2233e-08 | 8.3754e-08 | 8.3754e-08 | 8.3754e-08 | 1.2233e-08 | 8.3748e-08 |
+| lvl_boost_hv_off (temp=85 vdd=3.6 vddl=1.32) | 1.2574e-05 | 1.2574e-05 | 1.2574e-05 | 1.0063e-05 | 1.0063e-05 | 1.0063e-05 | 1.19e-05 | 1.0539e-05 |
+| lvl_boost_hv_pd (temp=85 vdd=3.6 vddl=1.32) | 2.8192e-06 | 2.8192e-06 | 2.8192e-06 | 2.0341e-06 | 2.0341e-06 | 2.0341e-06 | 2.6982e-06 | 2.1138e-06 |
+| lvl_boost_b_on (temp=85 vdd=3.6 vddl=1.32) | 1.2233e-08 | 1.2233e-08 | 1.2233e-08 | 8.3763e-08 | 8.3763e-08 | 8.3763e-08 | 1.2234e-08 | 8.3756e-08 |
 | lvl_boost_b_off (temp=85 vdd=3.6 vddl=1.32) | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 |
-| t_pd_fall (temp=85 vdd=3.6 vddl=1.32) | 2.0025e-06 | 2.0025e-06 | 2.0025e-06 | 2.0025e-06 | 2.0025e-06 | 2.0025e-06 | 2.0025e-06 | 2.0025e-06 |
-| t_pd_rise (temp=85 vdd=3.6 vddl=1.32) | 6.0075e-06 | 6.0075e-06 | 6.0075e-06 | 6.0075e-06 | 6.0075e-06 | 6.0075e-06 | 6.0075e-06 | 6.0075e-06 |
-| t_pgup_b_rise (temp=85 vdd=3.6 vddl=1.32) | 2.0242e-06 | 2.0242e-06 | 2.0242e-06 | 2.0182e-06 | 2.0182e-06 | 2.0182e-06 | 2.0234e-06 | 2.0188e-06 |
-| t_en_hv_rise (temp=85 vdd=3.6 vddl=1.32) | 2.0088e-06 | 2.0088e-06 | 2.0088e-06 | 2.0065e-06 | 2.0065e-06 | 2.0065e-06 | 2.0082e-06 | 2.007e-06 |
-| t_gl_pd_fall (temp=85 vdd=3.6 vddl=1.32) | 2.0136e-06 | 2.0136e-06 | 2.0136e-06 | 2.0095e-06 | 2.0095e-06 | 2.0095e-06 | 2.0124e-06 | 2.0104e-06 |
+| t_pd_fall (temp=85 vdd=3.6 vddl=1.32) | 2.0025e-06 | 2.0025e-06 | 2.0025e-06 | 2.0026e-06 | 2.0026e-06 | 2.0026e-06 | 2.0025e-06 | 2.0026e-06 |
+| t_pd_rise (temp=85 vdd=3.6 vddl=1.32) | 6.0075e-06 | 6.0075e-06 | 6.0075e-06 | 6.0076e-06 | 6.0076e-06 | 6.0076e-06 | 6.0075e-06 | 6.0076e-06 |
+| t_pgup_b_rise (temp=85 vdd=3.6 vddl=1.32) | 2.0252e-06 | 2.0252e-06 | 2.0252e-06 | 2.0191e-06 | 2.0191e-06 | 2.0191e-06 | 2.0246e-06 | 2.0196e-06 |
+| t_en_hv_rise (temp=85 vdd=3.6 vddl=1.32) | 2.0091e-06 | 2.0091e-06 | 2.0091e-06 | 2.0067e-06 | 2.0067e-06 | 2.0067e-06 | 2.0084e-06 | 2.0072e-06 |
+| t_gl_pd_fall (temp=85 vdd=3.6 vddl=1.32) | 2.0167e-06 | 2.0167e-06 | 2.0167e-06 | 2.0117e-06 | 2.0117e-06 | 2.0117e-06 | 2.0154e-06 | 2.0126e-06 |
 | t_pgup_b_fall (temp=85 vdd=3.6 vddl=1.32) | 6.0093e-06 | 6.0093e-06 | 6.0093e-06 | 6.0088e-06 | 6.0088e-06 | 6.0088e-06 | 6.0093e-06 | 6.0088e-06 |
-| t_en_hv_fall (temp=85 vdd=3.6 vddl=1.32) | 6.0205e-06 | 6.0205e-06 | 6.0205e-06 | 6.016e-06 | 6.016e-06 | 6.016e-06 | 6.0195e-06 | 6.0167e-06 |
-| t_gl_pd_rise (temp=85 vdd=3.6 vddl=1.32) | 6.0102e-06 | 6.0102e-06 | 6.0102e-06 | 6.0093e-06 | 6.0093e-06 | 6.0093e-06 | 6.0101e-06 | 6.0094e-06 |
-| lvl_en_hv_release (temp=85 vdd=3.6 vddl=1.32) | 3.4604 | 3.4604 | 3.4604 | 3.4515 | 3.4515 | 3.4515 | 3.4687 | 3.4424 |
+| t_en_hv_fall (temp=85 vdd=3.6 vddl=1.32) | 6.1844e-06 | 6.1844e-06 | 6.1844e-06 | 6.0829e-06 | 6.0829e-06 | 6.0829e-06 | 6.1695e-06 | 6.0925e-06 |
+| t_gl_pd_rise (temp=85 vdd=3.6 vddl=1.32) | 6.0122e-06 | 6.0122e-06 | 6.0122e-06 | 6.0107e-06 | 6.0107e-06 | 6.0107e-06 | 6.0121e-06 | 6.0108e-06 |
+| lvl_en_hv_release (temp=85 vdd=3.6 vddl=1.32) | 3.5704 | 3.5704 | 3.5704 | 3.569 | 3.569 | 3.569 | 3.577 | 3.5606 |
 | t_boost_fall (temp=85 vdd=3.6 vddl=1.32) | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 |
-| t_boost_hv_rise (temp=85 vdd=3.6 vddl=1.32) | 2.1621e-06 | 2.1621e-06 | 2.1621e-06 | 2.1062e-06 | 2.1062e-06 | 2.1062e-06 | 2.157e-06 | 2.1093e-06 |
+| t_boost_hv_rise (temp=85 vdd=3.6 vddl=1.32) | 2.1624e-06 | 2.1624e-06 | 2.1624e-06 | 2.1064e-06 | 2.1064e-06 | 2.1064e-06 | 2.1573e-06 | 2.1096e-06 |
 | t_boost_hv_fall (temp=85 vdd=3.6 vddl=1.32) | 4.0091e-06 | 4.0091e-06 | 4.0091e-06 | 4.0068e-06 | 4.0068e-06 | 4.0068e-06 | 4.0085e-06 | 4.0071e-06 |
-| i_vin_pd (temp=85 vdd=3.6 vddl=1.32) | 3.0017e-09 | 3.0017e-09 | 3.0017e-09 | 1.1798e-08 | 1.1798e-08 | 1.1798e-08 | 2.9844e-09 | 1.186e-08 |
-| i_vin_en (temp=85 vdd=3.6 vddl=1.32) | 4.5882e-09 | 4.5882e-09 | 4.5882e-09 | 1.3522e-08 | 1.3522e-08 | 1.3522e-08 | 4.4979e-09 | 1.3451e-08 |
-| i_vin_boost (temp=85 vdd=3.6 vddl=1.32) | 8.7118e-07 | 8.7118e-07 | 8.7118e-07 | 1.242e-06 | 1.242e-06 | 1.242e-06 | 8.7111e-07 | 1.242e-06 |
-| i_vddl_pd (temp=85 vdd=3.6 vddl=1.32) | 1.1602e-09 | 1.1602e-09 | 1.1602e-09 | 4.3832e-09 | 4.3832e-09 | 4.3832e-09 | 1.159e-09 | 4.3824e-09 |
-| i_vddl_en (temp=85 vdd=3.6 vddl=1.32) | 1.0489e-09 | 1.0489e-09 | 1.0489e-09 | 4.2956e-09 | 4.2956e-09 | 4.2956e-09 | 1.0538e-09 | 4.2929e-09 |
+| i_vin_pd (temp=85 vdd=3.6 vddl=1.32) | 3.0147e-09 | 3.0147e-09 | 3.0147e-09 | 1.1843e-08 | 1.1843e-08 | 1.1843e-08 | 2.997e-09 | 1.191e-08 |
+| i_vin_en (temp=85 vdd=3.6 vddl=1.32) | 4.5797e-09 | 4.5797e-09 | 4.5797e-09 | 1.3497e-08 | 1.3497e-08 | 1.3497e-08 | 4.4838e-09 | 1.3428e-08 |
+| i_vin_boost (temp=85 vdd=3.6 vddl=1.32) | 8.7118e-07 | 8.7118e-07 | 8.7118e-07 | 1.2419e-06 | 1.2419e-06 | 1.2419e-06 | 8.711e-07 | 1.2419e-06 |
+| i_vddl_pd (temp=85 vdd=3.6 vddl=1.32) | 1.16e-09 | 1.16e-09 | 1.16e-09 | 4.3797e-09 | 4.3797e-09 | 4.3797e-09 | 1.1588e-09 | 4.3791e-09 |
+| i_vddl_en (temp=85 vdd=3.6 vddl=1.32) | 1.048e-09 | 1.048e-09 | 1.048e-09 | 4.2795e-09 | 4.2795e-09 | 4.2795e-09 | 1.0531e-09 | 4.2783e-09 |
 | pgup_b_pd_v (temp=85 vdd=3.6 vddl=1.32) | 1.5627 | 1.5627 | 1.5627 | 1.5607 | 1.5607 | 1.5607 | 1.5627 | 1.5607 |
 | pgup_b_en_v (temp=85 vdd=3.6 vddl=1.32) | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 |
-| en_hv_pd_v (temp=85 vdd=3.6 vddl=1.32) | 1.3188e-08 | 1.3188e-08 | 1.3188e-08 | 9.2314e-08 | 9.2314e-08 | 9.2314e-08 | 1.3188e-08 | 9.2314e-08 |
+| en_hv_pd_v (temp=85 vdd=3.6 vddl=1.32) | 2.0904e-06 | 2.0904e-06 | 2.0904e-06 | 1.4839e-05 | 1.4839e-05 | 1.4839e-05 | 2.0904e-06 | 1.4839e-05 |
 | en_hv_en_v (temp=85 vdd=3.6 vddl=1.32) | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 |
 | gl_pd_pd_v (temp=85 vdd=3.6 vddl=1.32) | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 |
-| gl_pd_en_v (temp=85 vdd=3.6 vddl=1.32) | 3.2986e-08 | 3.2986e-08 | 3.2986e-08 | 3.2525e-07 | 3.2525e-07 | 3.2525e-07 | 3.2986e-08 | 3.2525e-07 |
+| gl_pd_en_v (temp=85 vdd=3.6 vddl=1.32) | 3.3012e-08 | 3.3012e-08 | 3.3012e-08 | 3.2527e-07 | 3.2527e-07 | 3.2527e-07 | 3.3012e-08 | 3.2527e-07 |
 | pgup_b_drop_pd_v (temp=85 vdd=3.6 vddl=1.32) | 2.0373 | 2.0373 | 2.0373 | 2.0393 | 2.0393 | 2.0393 | 2.0373 | 2.0393 |
-| pgup_b_drop_after_v (temp=85 vdd=3.6 vddl=1.32) | 2.0401 | 2.0401 | 2.0401 | 2.0545 | 2.0545 | 2.0545 | 2.0425 | 2.056 |
-| pgup_b_drop_en_v (temp=85 vdd=3.6 vddl=1.32) | 2e-05 | 2e-05 | 2e-05 | 4.3e-05 | 4.3e-05 | 4.3e-05 | 2.2e-05 | 3.6e-05 |
-| en_hv_drop_en_v (temp=85 vdd=3.6 vddl=1.32) | 2e-06 | 2e-06 | 2e-06 | 3e-06 | 3e-06 | 3e-06 | 2e-06 | 2e-06 |
+| pgup_b_drop_after_v (temp=85 vdd=3.6 vddl=1.32) | 2.0407 | 2.0407 | 2.0407 | 2.0577 | 2.0577 | 2.0577 | 2.043 | 2.0593 |
+| pgup_b_drop_en_v (temp=85 vdd=3.6 vddl=1.32) | 2e-05 | 2e-05 | 2e-05 | 4.7e-05 | 4.7e-05 | 4.7e-05 | 2.2e-05 | 4e-05 |
+| en_hv_drop_en_v (temp=85 vdd=3.6 vddl=1.32) | 2e-06 | 2e-06 | 2e-06 | 3e-06 | 3e-06 | 3e-06 | 2e-06 | 3e-06 |
 | gl_pd_drop_pd_v (temp=85 vdd=3.6 vddl=1.32) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | bias_p_drop_pd_v (temp=85 vdd=3.6 vddl=1.32) | 2.2288 | 2.2288 | 2.2288 | 2.1857 | 2.1857 | 2.1857 | 2.2288 | 2.1857 |
-| bias_p_drop_en_v (temp=85 vdd=3.6 vddl=1.32) | 2.0443 | 2.0443 | 2.0443 | 2.058 | 2.058 | 2.058 | 2.0179 | 2.0709 |
-| bias_p_drop_after_v (temp=85 vdd=3.6 vddl=1.32) | 2.2463 | 2.2463 | 2.2463 | 2.197 | 2.197 | 2.197 | 2.2477 | 2.1989 |
+| bias_p_drop_en_v (temp=85 vdd=3.6 vddl=1.32) | 2.0073 | 2.0073 | 2.0073 | 2.0077 | 2.0077 | 2.0077 | 1.9762 | 2.028 |
+| bias_p_drop_after_v (temp=85 vdd=3.6 vddl=1.32) | 2.2483 | 2.2483 | 2.2483 | 2.2 | 2.2 | 2.2 | 2.2497 | 2.2021 |
 | boost_hv_on_v (temp=85 vdd=3.6 vddl=1.32) | 2.4075 | 2.4075 | 2.4075 | 2.1121 | 2.1121 | 2.1121 | 2.4075 | 2.1121 |
-| boost_hv_off_v (temp=85 vdd=3.6 vddl=1.32) | 1.2575e-05 | 1.2575e-05 | 1.2575e-05 | 1.0006e-05 | 1.0006e-05 | 1.0006e-05 | 1.1906e-05 | 1.0466e-05 |
-| boost_hv_pd_v (temp=85 vdd=3.6 vddl=1.32) | 2.8218e-06 | 2.8218e-06 | 2.8218e-06 | 2.0556e-06 | 2.0556e-06 | 2.0556e-06 | 2.7004e-06 | 2.1371e-06 |
-| boost_b_on_v (temp=85 vdd=3.6 vddl=1.32) | 1.2233e-08 | 1.2233e-08 | 1.2233e-08 | 8.3754e-08 | 8.3754e-08 | 8.3754e-08 | 1.2233e-08 | 8.3748e-08 |
+| boost_hv_off_v (temp=85 vdd=3.6 vddl=1.32) | 1.2574e-05 | 1.2574e-05 | 1.2574e-05 | 1.0063e-05 | 1.0063e-05 | 1.0063e-05 | 1.19e-05 | 1.0539e-05 |
+| boost_hv_pd_v (temp=85 vdd=3.6 vddl=1.32) | 2.8192e-06 | 2.8192e-06 | 2.8192e-06 | 2.0341e-06 | 2.0341e-06 | 2.0341e-06 | 2.6982e-06 | 2.1138e-06 |
+| boost_b_on_v (temp=85 vdd=3.6 vddl=1.32) | 1.2233e-08 | 1.2233e-08 | 1.2233e-08 | 8.3763e-08 | 8.3763e-08 | 8.3763e-08 | 1.2234e-08 | 8.3756e-08 |
 | boost_b_off_v (temp=85 vdd=3.6 vddl=1.32) | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 |
-| pgup_b_rise_ns (temp=85 vdd=3.6 vddl=1.32) | 21.643 | 21.643 | 21.643 | 15.665 | 15.665 | 15.665 | 20.838 | 16.221 |
-| en_hv_rise_ns (temp=85 vdd=3.6 vddl=1.32) | 6.31 | 6.31 | 6.31 | 4.001 | 4.001 | 4.001 | 5.668 | 4.431 |
-| gl_pd_fall_ns (temp=85 vdd=3.6 vddl=1.32) | 11.109 | 11.109 | 11.109 | 6.963 | 6.963 | 6.963 | 9.841 | 7.821 |
-| pgup_b_fall_ns (temp=85 vdd=3.6 vddl=1.32) | 1.809 | 1.809 | 1.809 | 1.259 | 1.259 | 1.259 | 1.78 | 1.284 |
-| en_hv_fall_ns (temp=85 vdd=3.6 vddl=1.32) | 13.006 | 13.006 | 13.006 | 8.46 | 8.46 | 8.46 | 11.966 | 9.166 |
-| gl_pd_rise_ns (temp=85 vdd=3.6 vddl=1.32) | 2.661 | 2.661 | 2.661 | 1.799 | 1.799 | 1.799 | 2.584 | 1.849 |
-| order_margin_ns (temp=85 vdd=3.6 vddl=1.32) | 4.799 | 4.799 | 4.799 | 2.962 | 2.962 | 2.962 | 4.173 | 3.39 |
-| en_hv_at_release_v (temp=85 vdd=3.6 vddl=1.32) | 3.4604 | 3.4604 | 3.4604 | 3.4515 | 3.4515 | 3.4515 | 3.4687 | 3.4424 |
-| boost_hv_rise_ns (temp=85 vdd=3.6 vddl=1.32) | 159.59 | 159.59 | 159.59 | 103.62 | 103.62 | 103.62 | 154.51 | 106.77 |
-| boost_hv_fall_ns (temp=85 vdd=3.6 vddl=1.32) | 6.57 | 6.57 | 6.57 | 4.222 | 4.222 | 4.222 | 6.011 | 4.568 |
-| ivin_pd_na (temp=85 vdd=3.6 vddl=1.32) | 3.0017 | 3.0017 | 3.0017 | 11.798 | 11.798 | 11.798 | 2.9844 | 11.86 |
-| ivin_en_na (temp=85 vdd=3.6 vddl=1.32) | 4.5882 | 4.5882 | 4.5882 | 13.522 | 13.522 | 13.522 | 4.4979 | 13.451 |
-| ivin_boost_na (temp=85 vdd=3.6 vddl=1.32) | 871.18 | 871.18 | 871.18 | 1242 | 1242 | 1242 | 871.11 | 1242 |
-| ivddl_pd_na (temp=85 vdd=3.6 vddl=1.32) | 1.1602 | 1.1602 | 1.1602 | 4.3831 | 4.3831 | 4.3831 | 1.159 | 4.3824 |
-| ivddl_en_na (temp=85 vdd=3.6 vddl=1.32) | 1.0489 | 1.0489 | 1.0489 | 4.2956 | 4.2956 | 4.2956 | 1.0538 | 4.2929 |
-| vgs_max_v (temp=85 vdd=3.6 vddl=1.32) | 3.1354 | 3.1354 | 3.1354 | 3.2297 | 3.2297 | 3.2297 | 3.1285 | 3.2361 |
-| vgd_max_v (temp=85 vdd=3.6 vddl=1.32) | 3.1345 | 3.1345 | 3.1345 | 3.2281 | 3.2281 | 3.2281 | 3.1275 | 3.2349 |
+| pgup_b_rise_ns (temp=85 vdd=3.6 vddl=1.32) | 22.669 | 22.669 | 22.669 | 16.57 | 16.57 | 16.57 | 22.022 | 17.02 |
+| en_hv_rise_ns (temp=85 vdd=3.6 vddl=1.32) | 6.535 | 6.535 | 6.535 | 4.172 | 4.172 | 4.172 | 5.888 | 4.604 |
+| gl_pd_fall_ns (temp=85 vdd=3.6 vddl=1.32) | 14.14 | 14.14 | 14.14 | 9.136 | 9.136 | 9.136 | 12.805 | 10.05 |
+| pgup_b_fall_ns (temp=85 vdd=3.6 vddl=1.32) | 1.807 | 1.807 | 1.807 | 1.258 | 1.258 | 1.258 | 1.777 | 1.282 |
+| en_hv_fall_ns (temp=85 vdd=3.6 vddl=1.32) | 176.81 | 176.81 | 176.81 | 75.335 | 75.335 | 75.335 | 161.92 | 84.992 |
+| gl_pd_rise_ns (temp=85 vdd=3.6 vddl=1.32) | 4.627 | 4.627 | 4.627 | 3.186 | 3.186 | 3.186 | 4.545 | 3.241 |
+| order_margin_ns (temp=85 vdd=3.6 vddl=1.32) | 7.605 | 7.605 | 7.605 | 4.964 | 4.964 | 4.964 | 6.917 | 5.446 |
+| en_hv_at_release_v (temp=85 vdd=3.6 vddl=1.32) | 3.5704 | 3.5704 | 3.5704 | 3.569 | 3.569 | 3.569 | 3.577 | 3.5606 |
+| boost_hv_rise_ns (temp=85 vdd=3.6 vddl=1.32) | 159.83 | 159.83 | 159.83 | 103.86 | 103.86 | 103.86 | 154.76 | 107 |
+| boost_hv_fall_ns (temp=85 vdd=3.6 vddl=1.32) | 6.564 | 6.564 | 6.564 | 4.222 | 4.222 | 4.222 | 6.003 | 4.571 |
+| ivin_pd_na (temp=85 vdd=3.6 vddl=1.32) | 3.0147 | 3.0147 | 3.0147 | 11.843 | 11.843 | 11.843 | 2.997 | 11.91 |
+| ivin_en_na (temp=85 vdd=3.6 vddl=1.32) | 4.5797 | 4.5797 | 4.5797 | 13.497 | 13.497 | 13.497 | 4.4838 | 13.428 |
+| ivin_boost_na (temp=85 vdd=3.6 vddl=1.32) | 871.18 | 871.18 | 871.18 | 1241.9 | 1241.9 | 1241.9 | 871.1 | 1241.9 |
+| ivddl_pd_na (temp=85 vdd=3.6 vddl=1.32) | 1.16 | 1.16 | 1.16 | 4.3797 | 4.3797 | 4.3797 | 1.1588 | 4.3791 |
+| ivddl_en_na (temp=85 vdd=3.6 vddl=1.32) | 1.048 | 1.048 | 1.048 | 4.2795 | 4.2795 | 4.2795 | 1.0531 | 4.2783 |
+| vgs_max_v (temp=85 vdd=3.6 vddl=1.32) | 3.0257 | 3.0257 | 3.0257 | 3.1243 | 3.1243 | 3.1243 | 3.0262 | 3.1234 |
+| vgd_max_v (temp=85 vdd=3.6 vddl=1.32) | 3.0252 | 3.0252 | 3.0252 | 3.1239 | 3.1239 | 3.1239 | 3.0257 | 3.123 |
 
 ### wakeup
 
@@ -440,53 +439,53 @@ These runs reached their operating point only through ngspice's transient fallba
 |---|---|---|---|---|---|---|---|---|
 | vfinal | 1.2 | 1.2004 | 1.2001 | 1.2003 | 1.2003 | 1.2001 | 1.2001 | 1.2003 |
 | vpeak | 1.2006 | 1.201 | 1.2006 | 1.201 | 1.2011 | 1.2009 | 1.2007 | 1.201 |
-| tsettle | 1.0973e-05 | 1.0876e-05 | 1.0617e-05 | 9.37e-06 | 9.6432e-06 | 9.4198e-06 | 9.5893e-06 | 1.0319e-05 |
-| tready | 1.8257e-05 | 1.8259e-05 | 1.8258e-05 | 1.8257e-05 | 1.8258e-05 | 1.8259e-05 | 1.8257e-05 | 1.8259e-05 |
-| vpin | 0.70779 | 0.61753 | 0.61348 | 0.52384 | 0.61681 | 0.61458 | 0.61348 | 0.52384 |
-| settle_us | 5.9733 | 5.8765 | 5.6166 | 4.37 | 4.6432 | 4.4198 | 4.5893 | 5.3192 |
-| ready_us | 13.258 | 13.259 | 13.258 | 13.257 | 13.258 | 13.259 | 13.258 | 13.259 |
+| tsettle | 1.0939e-05 | 1.0821e-05 | 1.0594e-05 | 9.337e-06 | 9.6055e-06 | 9.4e-06 | 9.5692e-06 | 1.028e-05 |
+| tready | 1.8257e-05 | 1.8259e-05 | 1.8259e-05 | 1.8257e-05 | 1.8259e-05 | 1.8257e-05 | 1.8258e-05 | 1.8258e-05 |
+| vpin | 0.70779 | 0.61753 | 0.61347 | 0.52384 | 0.61681 | 0.61458 | 0.61348 | 0.52384 |
+| settle_us | 5.9387 | 5.8205 | 5.5936 | 4.337 | 4.6055 | 4.4 | 4.5692 | 5.2799 |
+| ready_us | 13.257 | 13.259 | 13.259 | 13.257 | 13.259 | 13.257 | 13.258 | 13.258 |
 | vout_v | 1.2001 | 1.2004 | 1.2001 | 1.2003 | 1.2003 | 1.2001 | 1.2001 | 1.2003 |
 | vout_peak_v | 1.2006 | 1.201 | 1.2006 | 1.201 | 1.2011 | 1.2009 | 1.2007 | 1.201 |
 | ibias_pin_v | 0.70779 | 0.61753 | 0.61347 | 0.52384 | 0.61681 | 0.61458 | 0.61347 | 0.52384 |
-| vgs_max_v | 2.9025 | 1.8549 | 2.9954 | 1.8184 | 1.8687 | 3.0342 | 2.9957 | 1.8133 |
-| vgd_max_v | 2.9022 | 1.9089 | 2.9949 | 1.9848 | 1.9413 | 3.0342 | 2.9952 | 1.9717 |
-| exempt_vgd_max_v | 3.6011 | 1.8021 | 3.6012 | 1.8025 | 1.8033 | 3.6011 | 3.6012 | 1.8024 |
+| vgs_max_v | 2.9025 | 1.8548 | 2.9954 | 1.8182 | 1.8687 | 3.0342 | 2.9957 | 1.8131 |
+| vgd_max_v | 2.9022 | 1.908 | 3.1321 | 1.9836 | 1.9397 | 3.0342 | 2.9953 | 1.9709 |
+| exempt_vgd_max_v | 3.6012 | 1.8017 | 3.6012 | 1.8023 | 1.8023 | 3.6012 | 3.6013 | 1.8022 |
 | vfinal (temp=85 vdd=3.6 vddl=1.32) | 1.2001 | 1.2001 | 1.2001 | 1.2001 | 1.2001 | 1.2001 | 1.2001 | 1.2001 |
 | vpeak (temp=85 vdd=3.6 vddl=1.32) | 1.2006 | 1.2006 | 1.2006 | 1.2007 | 1.2007 | 1.2007 | 1.2007 | 1.2006 |
-| tsettle (temp=85 vdd=3.6 vddl=1.32) | 1.0617e-05 | 1.0617e-05 | 1.0617e-05 | 9.1681e-06 | 9.1681e-06 | 9.1681e-06 | 9.5893e-06 | 1.0108e-05 |
-| tready (temp=85 vdd=3.6 vddl=1.32) | 1.8258e-05 | 1.8258e-05 | 1.8258e-05 | 1.8259e-05 | 1.8259e-05 | 1.8259e-05 | 1.8257e-05 | 1.8259e-05 |
-| vpin (temp=85 vdd=3.6 vddl=1.32) | 0.61348 | 0.61348 | 0.61348 | 0.52186 | 0.52186 | 0.52186 | 0.61348 | 0.52186 |
-| settle_us (temp=85 vdd=3.6 vddl=1.32) | 5.6166 | 5.6166 | 5.6166 | 4.1681 | 4.1681 | 4.1681 | 4.5893 | 5.1084 |
-| ready_us (temp=85 vdd=3.6 vddl=1.32) | 13.258 | 13.258 | 13.258 | 13.258 | 13.258 | 13.258 | 13.258 | 13.259 |
+| tsettle (temp=85 vdd=3.6 vddl=1.32) | 1.0594e-05 | 1.0594e-05 | 1.0594e-05 | 9.1515e-06 | 9.1515e-06 | 9.1515e-06 | 9.5692e-06 | 1.0086e-05 |
+| tready (temp=85 vdd=3.6 vddl=1.32) | 1.8259e-05 | 1.8259e-05 | 1.8259e-05 | 1.8258e-05 | 1.8258e-05 | 1.8258e-05 | 1.8258e-05 | 1.8257e-05 |
+| vpin (temp=85 vdd=3.6 vddl=1.32) | 0.61347 | 0.61347 | 0.61347 | 0.52186 | 0.52186 | 0.52186 | 0.61348 | 0.52186 |
+| settle_us (temp=85 vdd=3.6 vddl=1.32) | 5.5936 | 5.5936 | 5.5936 | 4.1515 | 4.1515 | 4.1515 | 4.5692 | 5.086 |
+| ready_us (temp=85 vdd=3.6 vddl=1.32) | 13.259 | 13.259 | 13.259 | 13.258 | 13.258 | 13.258 | 13.258 | 13.257 |
 | vout_v (temp=85 vdd=3.6 vddl=1.32) | 1.2001 | 1.2001 | 1.2001 | 1.2001 | 1.2001 | 1.2001 | 1.2001 | 1.2001 |
 | vout_peak_v (temp=85 vdd=3.6 vddl=1.32) | 1.2006 | 1.2006 | 1.2006 | 1.2007 | 1.2007 | 1.2007 | 1.2007 | 1.2006 |
 | ibias_pin_v (temp=85 vdd=3.6 vddl=1.32) | 0.61347 | 0.61347 | 0.61347 | 0.52186 | 0.52186 | 0.52186 | 0.61347 | 0.52186 |
 | vgs_max_v (temp=85 vdd=3.6 vddl=1.32) | 2.9954 | 2.9954 | 2.9954 | 3.1077 | 3.1077 | 3.1077 | 2.9957 | 3.1056 |
-| vgd_max_v (temp=85 vdd=3.6 vddl=1.32) | 2.9949 | 2.9949 | 2.9949 | 3.1077 | 3.1077 | 3.1077 | 2.9952 | 3.1056 |
-| exempt_vgd_max_v (temp=85 vdd=3.6 vddl=1.32) | 3.6012 | 3.6012 | 3.6012 | 3.6012 | 3.6012 | 3.6012 | 3.6012 | 3.6012 |
+| vgd_max_v (temp=85 vdd=3.6 vddl=1.32) | 3.1321 | 3.1321 | 3.1321 | 3.1077 | 3.1077 | 3.1077 | 2.9953 | 3.1056 |
+| exempt_vgd_max_v (temp=85 vdd=3.6 vddl=1.32) | 3.6012 | 3.6012 | 3.6012 | 3.6013 | 3.6013 | 3.6013 | 3.6013 | 3.6013 |
 
 ### loop
 
 | Figure | slow_cold_high_supply | slow_hot_low_supply | slow_hot_high_supply | fast_hot_low_supply | fast_cold_low_supply | fast_cold_high_supply | slow_transistors_fast_passives | fast_transistors_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| ugf (iload=10u) | 3.4556e+05 | 2.5039e+05 | 2.5516e+05 | 3.1888e+05 | 4.3057e+05 | 4.4323e+05 | 3.1347e+05 | 2.5965e+05 |
-| phase_ugf (iload=10u) | -96.811 | -97.784 | -96.99 | -96.933 | -96.982 | -95.854 | -95.48 | -98.423 |
-| pm_deg (iload=10u) | 83.189 | 82.216 | 83.01 | 83.067 | 83.018 | 84.146 | 84.52 | 81.577 |
-| ugf_hz (iload=10u) | 3.4556e+05 | 2.5039e+05 | 2.5516e+05 | 3.1888e+05 | 4.3057e+05 | 4.4323e+05 | 3.1347e+05 | 2.5965e+05 |
-| gain_margin_db (iload=10u) | 27.22 | 30.424 | 29.992 | 29.601 | 26.402 | 25.834 | 29.05 | 30.15 |
+| ugf (iload=10u) | 3.4556e+05 | 2.5039e+05 | 2.5516e+05 | 3.1887e+05 | 4.3056e+05 | 4.4322e+05 | 3.1347e+05 | 2.5965e+05 |
+| phase_ugf (iload=10u) | -96.812 | -97.784 | -96.991 | -96.933 | -96.983 | -95.855 | -95.481 | -98.423 |
+| pm_deg (iload=10u) | 83.188 | 82.216 | 83.009 | 83.067 | 83.017 | 84.145 | 84.519 | 81.577 |
+| ugf_hz (iload=10u) | 3.4556e+05 | 2.5039e+05 | 2.5516e+05 | 3.1887e+05 | 4.3056e+05 | 4.4322e+05 | 3.1346e+05 | 2.5965e+05 |
+| gain_margin_db (iload=10u) | 27.22 | 30.425 | 29.993 | 29.601 | 26.402 | 25.834 | 29.051 | 30.15 |
 | ugf (iload=500u) | 3.9407e+05 | 2.8211e+05 | 2.9032e+05 | 3.5858e+05 | 4.8529e+05 | 5.0538e+05 | 3.5449e+05 | 2.9364e+05 |
 | phase_ugf (iload=500u) | -70.249 | -71.239 | -69.76 | -70.814 | -71.329 | -69.253 | -69.125 | -71.433 |
 | pm_deg (iload=500u) | 109.75 | 108.76 | 110.24 | 109.19 | 108.67 | 110.75 | 110.88 | 108.57 |
 | ugf_hz (iload=500u) | 3.9408e+05 | 2.8211e+05 | 2.9032e+05 | 3.5858e+05 | 4.8529e+05 | 5.0538e+05 | 3.5449e+05 | 2.9364e+05 |
-| gain_margin_db (iload=500u) | 16.714 | 17.942 | 15.579 | 16.089 | 16.852 | 14.433 | 13.784 | 17.78 |
-| ugf (boost=1 iload=10u) | 5.284e+05 | 3.8783e+05 | 3.9721e+05 | 4.9176e+05 | 6.5004e+05 | 6.6952e+05 | 4.8408e+05 | 4.0327e+05 |
-| phase_ugf (boost=1 iload=10u) | -115.71 | -117.48 | -117.9 | -119.84 | -118.01 | -118.07 | -119.61 | -118.62 |
-| pm_deg (boost=1 iload=10u) | 64.292 | 62.519 | 62.101 | 60.164 | 61.994 | 61.926 | 60.394 | 61.377 |
-| ugf_hz (boost=1 iload=10u) | 5.284e+05 | 3.8783e+05 | 3.9721e+05 | 4.9176e+05 | 6.5004e+05 | 6.6952e+05 | 4.8408e+05 | 4.0327e+05 |
-| gain_margin_db (boost=1 iload=10u) | 28.623 | 32.254 | 33.055 | 32.033 | 27.703 | 28.389 | 33.333 | 31.688 |
+| gain_margin_db (iload=500u) | 16.714 | 17.942 | 15.579 | 16.089 | 16.852 | 14.433 | 13.783 | 17.78 |
+| ugf (boost=1 iload=10u) | 5.2839e+05 | 3.8782e+05 | 3.9721e+05 | 4.9175e+05 | 6.5004e+05 | 6.6951e+05 | 4.8408e+05 | 4.0326e+05 |
+| phase_ugf (boost=1 iload=10u) | -115.71 | -117.48 | -117.9 | -119.84 | -118.01 | -118.08 | -119.61 | -118.62 |
+| pm_deg (boost=1 iload=10u) | 64.291 | 62.518 | 62.1 | 60.164 | 61.993 | 61.925 | 60.393 | 61.377 |
+| ugf_hz (boost=1 iload=10u) | 5.2839e+05 | 3.8782e+05 | 3.9721e+05 | 4.9175e+05 | 6.5004e+05 | 6.6951e+05 | 4.8408e+05 | 4.0326e+05 |
+| gain_margin_db (boost=1 iload=10u) | 28.624 | 32.255 | 33.056 | 32.034 | 27.703 | 28.389 | 33.333 | 31.688 |
 | ugf (boost=1 iload=100u) | 6.6136e+05 | 4.7876e+05 | 4.9369e+05 | 5.9567e+05 | 7.8813e+05 | 8.1928e+05 | 5.8458e+05 | 5.0193e+05 |
-| phase_ugf (boost=1 iload=100u) | -83.903 | -84.715 | -84.353 | -88.277 | -87.807 | -86.956 | -87.922 | -85.362 |
-| pm_deg (boost=1 iload=100u) | 96.097 | 95.285 | 95.647 | 91.723 | 92.193 | 93.044 | 92.078 | 94.638 |
+| phase_ugf (boost=1 iload=100u) | -83.903 | -84.715 | -84.353 | -88.278 | -87.807 | -86.957 | -87.923 | -85.362 |
+| pm_deg (boost=1 iload=100u) | 96.097 | 95.285 | 95.647 | 91.722 | 92.193 | 93.043 | 92.077 | 94.638 |
 | ugf_hz (boost=1 iload=100u) | 6.6136e+05 | 4.7876e+05 | 4.9369e+05 | 5.9567e+05 | 7.8813e+05 | 8.1928e+05 | 5.8458e+05 | 5.0193e+05 |
 | gain_margin_db (boost=1 iload=100u) | 20.875 | 23.63 | 22.686 | 24.789 | 22.058 | 20.899 | 23.983 | 23.466 |
 
@@ -494,27 +493,27 @@ These runs reached their operating point only through ngspice's transient fallba
 
 | Figure | slow_cold_high_supply | slow_hot_low_supply | slow_hot_high_supply | fast_hot_low_supply | fast_cold_low_supply | fast_cold_high_supply | slow_transistors_fast_passives | fast_transistors_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| iin | -5.6881e-11 | -5.5339e-10 | -3.0965e-09 | -4.1284e-09 | -2.3023e-11 | -1.921e-09 | -3.0964e-09 | -4.1284e-09 |
+| iin | -5.6918e-11 | -5.5338e-10 | -3.4603e-09 | -4.1284e-09 | -2.3032e-11 | -1.921e-09 | -3.0965e-09 | -4.1284e-09 |
 | vpg | 3.6 | 1.8 | 3.6 | 1.8 | 1.8 | 3.6 | 3.6 | 1.8 |
-| vout_v | 3.1945e-10 | 5.6851e-07 | 5.7829e-07 | 3.7727e-06 | 4.0926e-09 | 6.8445e-07 | 5.7794e-07 | 3.7751e-06 |
-| ipd_na | 0.056881 | 0.55339 | 3.0965 | 4.1284 | 0.023023 | 1.921 | 3.0964 | 4.1284 |
+| vout_v | 3.1958e-10 | 5.6851e-07 | 5.783e-07 | 3.7727e-06 | 4.0925e-09 | 6.8445e-07 | 5.7794e-07 | 3.7751e-06 |
+| ipd_na | 0.056918 | 0.55339 | 3.4603 | 4.1284 | 0.023032 | 1.921 | 3.0965 | 4.1284 |
 | pg_v | 3.6 | 1.8 | 3.6 | 1.8 | 1.8 | 3.6 | 3.6 | 1.8 |
-| vgs_max_v | 2.7771 | 1.6901 | 2.8711 | 1.6787 | 1.7717 | 2.896 | 2.8711 | 1.6787 |
-| vgd_max_v | 2.8191 | 1.6901 | 2.8711 | 1.6927 | 1.7717 | 2.9259 | 2.8711 | 1.6926 |
+| vgs_max_v | 2.7771 | 1.6901 | 2.8458 | 1.6787 | 1.7717 | 2.896 | 2.8711 | 1.6787 |
+| vgd_max_v | 2.8191 | 1.6901 | 3.1228 | 1.6927 | 1.7717 | 2.9259 | 2.8711 | 1.6926 |
 | exempt_vgd_max_v | 3.6001 | 1.8001 | 3.6001 | 1.8001 | 1.8001 | 3.6001 | 3.6001 | 1.8001 |
 
 ### vin_first
 
 | Figure | slow_cold_high_supply | slow_hot_low_supply | slow_hot_high_supply | fast_hot_low_supply | fast_cold_low_supply | fast_cold_high_supply | slow_transistors_fast_passives | fast_transistors_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| vout_max_v | 0.028919 | 0.030538 | 0.064883 | 0.024065 | 0.016357 | 0.038527 | 0.079604 | 0.019707 |
+| vout_max_v | 0.028917 | 0.029482 | 0.062867 | 0.022999 | 0.01541 | 0.036549 | 0.076297 | 0.019087 |
 | pg_end | 3.5999 | 1.7997 | 3.5998 | 1.7999 | 1.7999 | 3.6 | 3.5999 | 1.7998 |
 | ibias_end | 3.6 | 1.8 | 3.6 | 1.8 | 1.8 | 3.6 | 3.6 | 1.8 |
 | vin_end | 3.6 | 1.8 | 3.6 | 1.8 | 1.8 | 3.6 | 3.6 | 1.8 |
-| pg_below_vin_v | 6.2e-05 | 0.000263 | 0.000233 | 0.000126 | 0.000107 | 3.6e-05 | 0.000122 | 0.000151 |
+| pg_below_vin_v | 6.2e-05 | 0.000262 | 0.000231 | 0.000125 | 0.000107 | 3.6e-05 | 0.000121 | 0.00015 |
 | ibias_pin_v | 3.6 | 1.8 | 3.6 | 1.8 | 1.8 | 3.6 | 3.6 | 1.8 |
-| vgs_max_v | 3.0101 | 1.5127 | 3.0043 | 1.4851 | 1.4531 | 2.8847 | 2.9224 | 1.5239 |
-| vgd_max_v | 3.0733 | 1.7047 | 3.0043 | 1.7003 | 1.6955 | 2.8847 | 2.9224 | 1.7052 |
+| vgs_max_v | 3.0218 | 1.5211 | 3.0221 | 1.4947 | 1.464 | 2.9105 | 2.9477 | 1.531 |
+| vgd_max_v | 3.0942 | 1.7048 | 3.0221 | 1.7012 | 1.6947 | 2.9105 | 2.9477 | 1.7059 |
 | exempt_vgd_max_v | 3.5999 | 1.7997 | 3.5996 | 1.7998 | 1.7999 | 3.5999 | 3.5998 | 1.7998 |
 
 ### loadstep
@@ -524,8 +523,8 @@ These runs reached their operating point only through ngspice's transient fallba
 | vstart | 1.2001 | 1.2005 | 1.2001 | 1.2004 | 1.2004 | 1.2001 | 1.2001 | 1.2004 |
 | vlow | 1.1618 | 1.1412 | 1.1419 | 1.1497 | 1.167 | 1.1677 | 1.1481 | 1.1436 |
 | vhigh | 1.2539 | 1.2834 | 1.2817 | 1.2708 | 1.2465 | 1.2451 | 1.2726 | 1.2795 |
-| undershoot_mv | 38.293 | 59.274 | 58.267 | 50.752 | 33.353 | 32.387 | 52.006 | 56.846 |
-| overshoot_mv | 53.853 | 82.971 | 81.542 | 70.346 | 46.144 | 45.006 | 72.455 | 79.092 |
+| undershoot_mv | 38.293 | 59.274 | 58.267 | 50.752 | 33.353 | 32.388 | 52.006 | 56.846 |
+| overshoot_mv | 53.853 | 82.971 | 81.541 | 70.344 | 46.144 | 45.006 | 72.455 | 79.09 |
 
 ### quiescent
 
@@ -533,13 +532,13 @@ These runs reached their operating point only through ngspice's transient fallba
 |---|---|---|---|---|---|---|---|---|
 | iin | -1.4087e-05 | -1.4358e-05 | -1.4361e-05 | -1.5008e-05 | -1.4619e-05 | -1.4621e-05 | -1.4972e-05 | -1.4397e-05 |
 | iout | 1e-05 | 1e-05 | 1e-05 | 1e-05 | 1e-05 | 1e-05 | 1e-05 | 1e-05 |
-| iq_ua | 4.0869 | 4.3578 | 4.361 | 5.0076 | 4.6194 | 4.6213 | 4.9718 | 4.3966 |
+| iq_ua | 4.0869 | 4.3579 | 4.361 | 5.0078 | 4.6194 | 4.6213 | 4.9718 | 4.3968 |
 
 ### regulation
 
 | Figure | slow_cold_high_supply | slow_hot_low_supply | slow_hot_high_supply | fast_hot_low_supply | fast_cold_low_supply | fast_cold_high_supply | slow_transistors_fast_passives | fast_transistors_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| vout_error_pct (vdd=1.8) | 0.035763 | 0.037809 | 0.037809 | 0.034348 | 0.029717 | 0.029567 | 0.037699 | 0.034509 |
+| vout_error_pct (vdd=1.8) | 0.035763 | 0.037809 | 0.037809 | 0.034348 | 0.029714 | 0.029567 | 0.037699 | 0.034509 |
 | vout_min_v (vdd=1.8) | 1.2003 | 1.2003 | 1.2003 | 1.2003 | 1.2003 | 1.2003 | 1.2003 | 1.2003 |
 | vout_max_v (vdd=1.8) | 1.2004 | 1.2005 | 1.2005 | 1.2004 | 1.2004 | 1.2004 | 1.2005 | 1.2004 |
 | vout_error_pct (vdd=3.6) | 0.0060458 | 0.011619 | 0.011619 | 0.014448 | 0.0070814 | 0.0070814 | 0.01151 | 0.014612 |
