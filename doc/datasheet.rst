@@ -69,7 +69,7 @@ ibias                     1 uA into the pin, with at least 0.1 V of compliance b
 clk                       1 MHz, only needed during a wake-up
 ========================  =======================================================================
 
-You must not place a capacitor on vout; the loop is compensated for the 50 pF inside the macro.
+The loop is compensated for the 50 pF inside the macro. Capacitance added on vout was not simulated.
 Drive pd from the logic domain's own reset, so that pd is high while vddl comes up.
 
 Regulation
