@@ -179,9 +179,14 @@ def main():
         bench.run("model_cout")
         frequency, (current,) = fit.read_complex(bench.path("model_cout_ac.txt"), 1)
         values["cl_block"] = fit.node_capacitance(frequency, -current, (1e5, 1e6))
-        quiescent = fit.read_fit_lines(bench.run("model_quiescent"))
-        values["iq"] = fit.scalar(quiescent, "vin_a", "model_quiescent.log") - fit.scalar(
-            quiescent, "load_a", "model_quiescent.log")
+
+        # load step on the transistors, whose settled start gives the quiescent current
+        bench.run("model_step_transistors")
+        steps = {}
+        time, (vout, _, vin_current) = fit.read_real(bench.path("model_step_transistors.txt"), 3)
+        steps["transistors"] = fit.undershoot(time, vout)
+        steps["transistors"]["iq"] = -fit.window_average(time, vin_current, fit.SETTLED) - fit.LOAD_LOW
+        values["iq"] = steps["transistors"]["iq"]
 
         # model parameters
         values["rbias"] = values["ibias_v"] / values["ibias_a"]
@@ -195,14 +200,11 @@ def main():
         card = bench.path(f"{CARD_NAME}.lib")
         card.write_text(fit.model_card(CARD_NAME, values))
 
-        # load step on both
-        bench.run("model_step_transistors")
+        # load step on the model
         bench.run("model_step_model", {"@OSDI@": str(osdi), "@MODEL_CARD@": str(card)})
-        steps = {}
-        for name in ("transistors", "model"):
-            time, (vout, _, vin_current) = fit.read_real(bench.path(f"model_step_{name}.txt"), 3)
-            steps[name] = fit.undershoot(time, vout)
-            steps[name]["iq"] = -fit.window_average(time, vin_current, fit.SETTLED) - fit.LOAD_LOW
+        time, (vout, _, vin_current) = fit.read_real(bench.path("model_step_model.txt"), 3)
+        steps["model"] = fit.undershoot(time, vout)
+        steps["model"]["iq"] = -fit.window_average(time, vin_current, fit.SETTLED) - fit.LOAD_LOW
         ratio = fit.undershoot_ratio(steps["model"]["undershoot_mv"], steps["transistors"]["undershoot_mv"])
     except fit.FitError as problem:
         print(f"model: failed: {problem}", flush=True)

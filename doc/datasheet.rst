@@ -195,10 +195,12 @@ Peak of vout, interrupted wake-up (1.32 V)         1.2006 V  1.2009 V  1.2007 V 
 Loss of vddl
 ------------
 
-If vddl drops while the regulator is enabled, the level shifter's detector in the vout domain sees it
-within nanoseconds, and a power-on reset in the vddl domain holds the sequencer in reset for about
-1 us once vddl is back, so the regulator restarts with boost. At vin of 3 V or more the shifter falls
-to power-down during the loss, and at lower vin it keeps regulating.
+If vddl drops while the regulator is enabled, the level shifter's detector in the vout domain trips,
+and a power-on reset in the vddl domain holds the sequencer in reset for about 1 us once vddl is
+back, so the regulator restarts with boost. The detector trips once vddl has fallen to 0.47 V at slow
+transistors and -20 C, and to 0.70 V at the fast corner (vddl_dip at slow_cold_high_supply and at
+fast, extracted core). At vin of 3 V or more the shifter falls to power-down during the loss, and at
+lower vin it keeps regulating.
 
 =================================================  ========  ========  ========  ===============  =========
 Figure (limit)                                     typical   slow      fast      View             Run

@@ -209,6 +209,24 @@ bias_p, and also with no cascode at all, while a gate on vss or casc_gate conver
 clear path floats in the transient's solution (en_q and q_off at 0 V in power-down), so this is the
 same loss of Newton's path as in the regulation sweep below, not a missing DC path.
 
+Benches that name the blocks missed ldo_por
+--------------------------------------------
+
+The first whole run with ldo_por gave no value for model_undershoot or model_output_cap at any corner
+(model bench: "unknown subckt ... ldo_por"), and the first core run none for core_phase_margin. The
+model bench's cell list and the loop deck, which includes the leaf blocks that the core's
+configuration does not list, still named only the old blocks. ldo_por is now in the model bench's
+cell list and included by benches/loop.sp, and both runs give their rows again.
+
+Model bench ran the quiescent current twice
+-------------------------------------------
+
+The model bench ran a 200 us transient of the whole regulator at 10 uA only to measure its quiescent
+current, which the transistors' load step already settles at 10 uA before the step. The bench now
+takes the quiescent current from the settled start of that step and no longer runs the separate
+transient. At typical it gives 4.4288 uA, as before, and the undershoot ratio stays 0.0155 (signoff
+sim of the model bench, typical).
+
 Level shifter first cut
 -----------------------
 

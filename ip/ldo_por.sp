@@ -12,7 +12,7 @@
 Xp_rc por_rc vss vddl vddl sg13_hv_pmos w=0.3u l=20u ng=1
 * 120 fF, the reset time with the device above
 Xcap_por vss por_rc cap_cmim w=9u l=9u
-* 1u/0.5u, empties the capacitor within a few ns while vddl is missing
+* 1u/0.5u, empties the capacitor while vddl is missing
 Xn_clr por_rc vddl_low vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
 * por is high while the capacitor is low

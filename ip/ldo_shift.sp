@@ -128,9 +128,9 @@ Xn_nand_b nand_mid pd_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * fast vddl-loss detector, in the vout domain
 * vddl_low is vout while vddl is below a threshold and 0 V while vddl is up. vout holds about
-* 1.2 V through a short loss of vddl, since the regulator runs from vin, so vddl_low switches
-* within a few ns, where vddl_off follows the slow bias_p stack. It clears en_q above and
-* resets the sequencer through ldo_por.
+* 1.2 V through a short loss of vddl, since the regulator runs from vin, so vddl_low rises as
+* vddl falls, where vddl_off waits for the slow bias_p stack. It clears en_q above and resets
+* the sequencer through ldo_por.
 * 2u/0.5u against 0.3u/10u, ratioed so that vddl_low rises while vddl is still 0.47 V at ss,
 * -20 C, where the hv PMOS threshold is highest. Equal 0.3u/2u devices tripped at 0.3 V and left
 * the follower 3.33 V from gate to drain at 3.6 V.

@@ -24,10 +24,10 @@ replica, so that its resistance tracks 1/gm6 over supply, temperature and proces
 
 ## Results
 
-The figures come from the whole sign-off run `make signoff` of this revision, which runs
-`signoff run signoff/ldo_core.toml` and then `signoff run signoff/nitidrail.toml`; the last whole run
-ended with SIGNOFF PASS for nitidrail and SIGNOFF OPEN for ldo_core (its kit_rule_violations row,
-see below). In the whole circuit the layout core ldo_core (ldo_ea, ldo_comp and ldo_divider) is
+The figures come from the sign-off runs of this revision made by `make signoff`: the core run
+`signoff run signoff/ldo_core.toml` and the whole run `signoff run signoff/nitidrail.toml`, named in
+the Run column. The last whole run ended with SIGNOFF PASS, and the last core run with SIGNOFF OPEN
+(its kit_rule_violations row, see below). In the whole circuit the layout core ldo_core (ldo_ea, ldo_comp and ldo_divider) is
 simulated from its extracted layout, with capacitance only, and the other blocks (ldo_bias, ldo_pass,
 ldo_shift, ldo_por, ldo_cout and the sequencer's buffers) from their schematics with estimated wire
 loads. Those figures are marked "extracted core". signoff's own table calls such mixed figures "on the
@@ -39,54 +39,54 @@ figures at the three corners.
 
 ### Drawn core
 
-| Figure | Limit | Value | Worst at | View |
-|---|---|---|---|---|
-| DRC of ldo_core (kit's KLayout deck) | no violation | 0 violations | | layout |
-| LVS of ldo_core | match | 44 devices and 11 ports match | | layout |
-| Phase margin at 10 and 500 uA, pass device and 50 pF as schematic (core_phase_margin) | at least 45 deg | 82.1 deg | slow, 10 uA | extracted |
-| Area of ldo_core (137.5 by 94.1 um) | recorded | 12,934 um2 | | layout |
-| LU.b and wide-line spacing, measured by layout/kit_rules.py (kit_rule_violations) | no violation | 0, from the stand-in test; the row itself is open, see signoff/pending | | layout |
+| Figure | Limit | Value | Worst at | View | Run |
+|---|---|---|---|---|---|
+| DRC of ldo_core (kit's KLayout deck) | no violation | 0 violations | | layout | core run |
+| LVS of ldo_core | match | 44 devices and 11 ports match | | layout | core run |
+| Phase margin at 10 and 500 uA, pass device and 50 pF as schematic (core_phase_margin) | at least 45 deg | 82.1 deg | slow, 10 uA | extracted | core run |
+| Area of ldo_core (137.5 by 94.1 um) | recorded | 12,934 um2 | | layout | core run |
+| LU.b and wide-line spacing, measured by layout/kit_rules.py (kit_rule_violations) | no violation | 0, from the stand-in test; the row itself is open, see signoff/pending | | layout | tests/test_kit_rules.py in CI |
 
 ### Whole circuit
 
-| Figure | Limit | Value | Worst at | View |
-|---|---|---|---|---|
-| Vout error, 10 to 500 uA, vin 1.8 and 3.6 V (vout_accuracy) | at most 2.5 % | 0.036 % | slow, vin 1.8 V | extracted core |
-| The same over 20 mismatch samples (vout_accuracy_mismatch) | at most 2.5 % | 0.29 % | typical, vin 1.8 V | extracted core |
-| The same after a slow load ramp, 20 samples (vout_accuracy_transient) | at most 2.5 % | 0.29 % | typical, vin 1.8 V | extracted core |
-| Quiescent current, 10 uA load (iq) | at most 10 uA | 4.43 uA | typical | extracted core |
-| Quiescent current, stretch (iq_stretch) | at most 5 uA | 4.43 uA | typical | extracted core |
-| Phase margin at 10 and 500 uA (phase_margin) | at least 45 deg | 82.1 deg | slow, 10 uA | extracted core |
-| Phase margin at 10 uA over 20 mismatch samples (phase_margin_mismatch) | at least 45 deg | 82.3 deg | typical | extracted core |
-| Phase margin with boost held high, 10 and 100 uA (phase_margin_boost) | at least 45 deg | 60.2 deg | fast, 10 uA | extracted core |
-| The same at 10 uA over 20 mismatch samples (phase_margin_boost_mismatch) | at least 45 deg | 61.1 deg | typical | extracted core |
-| Undershoot, 10 to 500 uA in 5 us (undershoot) | at most 200 mV | 49.9 mV | fast | extracted core |
-| PSRR at 1 kHz, 100 uA (psrr_1k) | at least 40 dB | 50.2 dB | slow | extracted core |
-| PSRR at 100 kHz, stretch (psrr_100k) | at least 25 dB | 11.0 dB, unmet | fast | extracted core |
-| Power-down current (pd_current) | at most 200 nA | 19.1 nA | fast | extracted core |
-| Wake-up to Vout within 2 % (wakeup_settle) | at most 20 us | 6.19 us | slow | extracted core |
-| Wake-up to ready (wakeup_ready) | at most 20 us | 13.26 us | slow | extracted core |
-| Vout after wake-up with the sequencer (function_typical) | 1.17 to 1.23 V | 1.2001 V | typical | extracted core |
-| The same at every corner (function) | 1.17 to 1.23 V | 1.2004 V | slow | extracted core |
-| Wake-up peak of vout (wakeup_peak) | at most 1.32 V | 1.2009 V | slow | extracted core |
-| Peak of vout after vddl drops for 2 us while enabled (vddl_dip_peak) | at most 1.32 V | 1.2073 V | slow | extracted core |
-| vout 37 us after vddl is back (vddl_dip_recovery) | 1.17 to 1.23 V | 1.2004 V | slow | extracted core |
-| pd high for 2 or 0.2 us in a wake-up: boost 1 us after the second enable (pd_glitch_boost) | at least 0.9 V | 1.08 V | slow | extracted core |
-| The same: peak of vout (pd_glitch_peak) and vout at the end (pd_glitch_function) | at most 1.32 V; 1.17 to 1.23 V | 1.2009 V; 1.2004 V | slow | extracted core |
-| The same: ready after the second enable (pd_glitch_ready) | at most 20 us | 13.26 us | slow, 2 us | extracted core |
-| Largest VGS or VGD, all devices but the pass device, in wake-up, power-down, vin first, loss of vddl, interrupted wake-up and the shifter bench (14 rows) | at most 3.3 V | 3.27 V | fast, loss of vddl | extracted core |
-| The same in the shifter bench and wake-up at slow, 85 C, vin 3.6 V, vddl 1.32 V (four rows ending in _hot) | at most 3.3 V | 3.13 V | wake-up | extracted core |
-| vout while vin rises before vddl (vin_first_off) | at most 0.1 V | 0.053 V | fast | extracted core |
-| The same over 20 mismatch samples (vin_first_off_mismatch) | at most 0.1 V | 0.063 V | typical | extracted core |
-| MRC current limit (comp_current_limit) | at least 4 uA | 6.07 uA | slow, vin 1.8 V | schematic |
-| Pair tail node (ea_tail_headroom) | at least 0.2 V | 0.286 V | slow | schematic |
-| Model against transistor undershoot (model_undershoot) | at most 1.0 | 0.070 | slow | model and extracted core |
-| Output capacitance fitted by the model (model_output_cap) | 44 to 56 pF | 45.0 to 55.0 pF | fast, slow | model |
-| Sequencer testbench, failures (sequencer_bench) | 0 | 0 of 5,776 checks | | RTL |
-| Icarus reset test, unknown outputs (sequencer_reset) | 0 | 0 of 46,812 checks | | RTL |
-| Routed sequencer, router and DRC violations (flow_violations) | 0 | 0 | | layout |
-| Setup and hold slack at slow, 1 MHz, 5 % derate | at least 0 ns | 99.28 ns, 0.389 ns | | layout |
-| Setup and hold slack at fast | at least 0 ns | 99.59 ns, 0.135 ns | | layout |
+| Figure | Limit | Value | Worst at | View | Run |
+|---|---|---|---|---|---|
+| Vout error, 10 to 500 uA, vin 1.8 and 3.6 V (vout_accuracy) | at most 2.5 % | 0.036 % | slow, vin 1.8 V | extracted core | whole run |
+| The same over 20 mismatch samples (vout_accuracy_mismatch) | at most 2.5 % | 0.29 % | typical, vin 1.8 V | extracted core | whole run |
+| The same after a slow load ramp, 20 samples (vout_accuracy_transient) | at most 2.5 % | 0.29 % | typical, vin 1.8 V | extracted core | whole run |
+| Quiescent current, 10 uA load (iq) | at most 10 uA | 4.43 uA | typical | extracted core | whole run |
+| Quiescent current, stretch (iq_stretch) | at most 5 uA | 4.43 uA | typical | extracted core | whole run |
+| Phase margin at 10 and 500 uA (phase_margin) | at least 45 deg | 82.1 deg | slow, 10 uA | extracted core | whole run |
+| Phase margin at 10 uA over 20 mismatch samples (phase_margin_mismatch) | at least 45 deg | 82.3 deg | typical | extracted core | whole run |
+| Phase margin with boost held high, 10 and 100 uA (phase_margin_boost) | at least 45 deg | 60.2 deg | fast, 10 uA | extracted core | whole run |
+| The same at 10 uA over 20 mismatch samples (phase_margin_boost_mismatch) | at least 45 deg | 61.1 deg | typical | extracted core | whole run |
+| Undershoot, 10 to 500 uA in 5 us (undershoot) | at most 200 mV | 49.9 mV | fast | extracted core | whole run |
+| PSRR at 1 kHz, 100 uA (psrr_1k) | at least 40 dB | 50.2 dB | slow | extracted core | whole run |
+| PSRR at 100 kHz, stretch (psrr_100k) | at least 25 dB | 11.0 dB, unmet | fast | extracted core | whole run |
+| Power-down current (pd_current) | at most 200 nA | 19.1 nA | fast | extracted core | whole run |
+| Wake-up to Vout within 2 % (wakeup_settle) | at most 20 us | 6.19 us | slow | extracted core | whole run |
+| Wake-up to ready (wakeup_ready) | at most 20 us | 13.26 us | slow | extracted core | whole run |
+| Vout after wake-up with the sequencer (function_typical) | 1.17 to 1.23 V | 1.2001 V | typical | extracted core | whole run |
+| The same at every corner (function) | 1.17 to 1.23 V | 1.2004 V | slow | extracted core | whole run |
+| Wake-up peak of vout (wakeup_peak) | at most 1.32 V | 1.2009 V | slow | extracted core | whole run |
+| Peak of vout after vddl drops for 2 us while enabled (vddl_dip_peak) | at most 1.32 V | 1.2073 V | slow | extracted core | whole run |
+| vout 37 us after vddl is back (vddl_dip_recovery) | 1.17 to 1.23 V | 1.2004 V | slow | extracted core | whole run |
+| pd high for 2 or 0.2 us in a wake-up: boost 1 us after the second enable (pd_glitch_boost) | at least 0.9 V | 1.08 V | slow | extracted core | whole run |
+| The same: peak of vout (pd_glitch_peak) and vout at the end (pd_glitch_function) | at most 1.32 V; 1.17 to 1.23 V | 1.2009 V; 1.2004 V | slow | extracted core | whole run |
+| The same: ready after the second enable (pd_glitch_ready) | at most 20 us | 13.26 us | slow, 2 us | extracted core | whole run |
+| Largest VGS or VGD, all devices but the pass device, in wake-up, power-down, vin first, loss of vddl, interrupted wake-up and the shifter bench (14 rows) | at most 3.3 V | 3.27 V | fast, loss of vddl | extracted core | whole run |
+| The same in the shifter bench and wake-up at slow, 85 C, vin 3.6 V, vddl 1.32 V (four rows ending in _hot) | at most 3.3 V | 3.13 V | wake-up | extracted core | whole run |
+| vout while vin rises before vddl (vin_first_off) | at most 0.1 V | 0.053 V | fast | extracted core | whole run |
+| The same over 20 mismatch samples (vin_first_off_mismatch) | at most 0.1 V | 0.063 V | typical | extracted core | whole run |
+| MRC current limit (comp_current_limit) | at least 4 uA | 6.07 uA | slow, vin 1.8 V | schematic | whole run |
+| Pair tail node (ea_tail_headroom) | at least 0.2 V | 0.286 V | slow | schematic | whole run |
+| Model against transistor undershoot (model_undershoot) | at most 1.0 | 0.070 | slow | model and extracted core | whole run |
+| Output capacitance fitted by the model (model_output_cap) | 44 to 56 pF | 45.0 to 55.0 pF | fast, slow | model | whole run |
+| Sequencer testbench, failures (sequencer_bench) | 0 | 0 of 5,776 checks | | RTL | whole run |
+| Icarus reset test, unknown outputs (sequencer_reset) | 0 | 0 of 46,812 checks | | RTL | whole run |
+| Routed sequencer, router and DRC violations (flow_violations) | 0 | 0 | | layout | whole run |
+| Setup and hold slack at slow, 1 MHz, 5 % derate | at least 0 ns | 99.28 ns, 0.389 ns | | layout | whole run |
+| Setup and hold slack at fast | at least 0 ns | 99.59 ns, 0.135 ns | | layout | whole run |
 
 The sequencer's DRC runs the platform's full deck with its density rules switched off, because a block
 of 140 by 140 um cannot meet them alone; they are left to the chip's fill and are not checked for the
