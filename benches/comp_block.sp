@@ -9,7 +9,7 @@ vvout vout 0 dc 1.2
 vpd_low pd 0 dc 0
 ven en_hv 0 dc {vdd}
 vboost boost 0 dc 0
-xbias vin 0 ibias en_hv pd boost tail rsink ldo_bias
+xbias vin 0 ibias en_hv pd boost tail rsink bias_n ldo_bias
 rtail vin tail 100k
 
 * pass gate driven through an ammeter: AC for the resistance, a 0.9 V fall in 100 ns for the limit

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 # Longest first, so that three workers finish close together
-BENCHES = ["shift_block", "wakeup", "loop", "powerdown", "vin_first", "loadstep", "quiescent",
+BENCHES = ["shift_block", "wakeup", "loadstep_fast", "loop", "powerdown", "vin_first", "loadstep", "quiescent",
            "regulation", "comp_block", "ea_block"]
 
 SUMMARY = re.compile(r"(?P<bench>\S+) (?P<corner>\S+)(?P<conditions>(?: \S+=\S+)*): (?P<text>.*)")

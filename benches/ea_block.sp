@@ -8,7 +8,7 @@ vvin vin 0 {vdd}
 vpd_low pd 0 dc 0
 ven en_hv 0 dc {vdd}
 vboost boost 0 dc 0
-xbias vin 0 ibias en_hv pd boost tail rsink ldo_bias
+xbias vin 0 ibias en_hv pd boost tail rsink bias_n ldo_bias
 vrsink rsink_src 0 dc 1.2
 rrsink rsink_src rsink 1meg
 

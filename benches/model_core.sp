@@ -16,11 +16,15 @@ rpd pd_src pd 1k
 vboost boost_src 0 dc {boost*vddl}
 rboost boost_src boost 1k
 xshift vin vddl 0 pd boost pgup_b en_hv gl_pd boost_hv boost_b vout vddl_low ldo_shift
-xbias vin 0 ibias en_hv gl_pd boost tail_bias rsink_bias ldo_bias
+xbias vin 0 ibias en_hv gl_pd boost tail_bias rsink_bias bias_n ldo_bias
 
 * ammeters in the tail and the replica sink
 vtail tail tail_bias dc 0
 vrsink rsink rsink_bias dc 0
+
+* extra tail and replica currents, as ldo_adapt adds them under load
+itail_extra tail 0 dc 0
+irsink_extra rsink 0 dc 0
 
 * inputs, output and pass gate held, the pass gate falls 0.6 V in 100 ns for the nulling MOS limit
 vvref vref 0 dc 1.0
@@ -68,6 +72,32 @@ alter vvout ac = 0
 * nulling MOS limit as the pass gate falls
 tran 1n 3u
 wrdata model_core_tran.txt i(vpg)
+
+* first stage with the tail raised and the pass gate at full load
+alter itail_extra dc = @TAIL_EXTRA@
+alter vpg dc = -@VSG_HIGH@
+op
+let tail_current = i(vtail) + @TAIL_EXTRA@
+echo "fit tail_high_a $&tail_current"
+dc vvfb 0.8 1.2 0.005
+wrdata model_core_dc_high.txt i(vpg)
+alter itail_extra dc = 0
+alter vpg dc = -0.6
+
+* nulling MOS with the replica current raised
+foreach extra @REPLICA_EXTRA@
+  alter irsink_extra dc = $extra
+  op
+  let rsink_current = i(vrsink) + $extra
+  echo "fit replica $extra $&rsink_current"
+  alter vpg ac = 1
+  ac dec 10 100 10meg
+  wrdata model_core_ac_$extra i(vpg) i(vvout)
+  alter vpg ac = 0
+  tran 1n 3u
+  wrdata model_core_tran_$extra i(vpg)
+end
+alter irsink_extra dc = 0
 
 * boost held high
 alterparam boost = 1

@@ -10,7 +10,8 @@ vpg pg vin dc {-vsg} ac 0
 vvout vout 0 dc 1.2 ac 0
 vpgup pgup_b 0 dc {vdd}
 vpd pd 0 dc 0
-xpass vin 0 pg vout pgup_b pd ldo_pass
+visense isense 0 dc 0.6
+xpass vin 0 pg vout pgup_b pd isense 0 ldo_pass
 
 .control
 set num_threads=1

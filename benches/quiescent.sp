@@ -1,11 +1,12 @@
 * nitidrail quiescent current
 
 .include steady.inc
+.param iload=10u
 vvin vin 0 {vdd}
 
-* 10 uA load through an ammeter, tapered to zero below 0.3 V
+* load through an ammeter, tapered to zero below 0.3 V
 vmeas vout load 0
-bload load 0 i = 10u*min(1, max(v(load), 0)/0.3)
+bload load 0 i = {iload}*min(1, max(v(load), 0)/0.3)
 xdut vin 0 vout vref ibias vddl pd boost vfb vfb seq_reset nitidrail_analog
 
 .control

@@ -29,7 +29,7 @@ Vea ea_out vss {vdd/2}
 * source with a compliance knee leaves the open pin without a DC solution at -20 C.
 Rib vin ibias {(vdd-0.6)/1u}
 Cpin ibias vss 1p
-Xbias vin vss ibias en_hv gl_pd boost tail rsink ldo_bias
+Xbias vin vss ibias en_hv gl_pd boost tail rsink bias_n ldo_bias
 Vmirror_load mirror_load vss 1.2
 Rtail mirror_load tail 100k
 Rrsink mirror_load rsink 100k

@@ -43,7 +43,8 @@ ldo_bias           NMOS diode for ibias, mirror legs for the tail and the       
                    the ibias switch as two series NMOS (upper gate on vin,
                    lower gate on en_hv), and a pull-down of the mirror gate
                    line driven by gl_pd (0.3/40 um, weaker than the 1 uA pin
-                   current)
+                   current); the gate line leaves on bias_n for the legs of
+                   ldo_pass, ldo_adapt and ldo_fast
 ldo_ea             NMOS pair 50/2 um a side as four 12.5/2 um units, NMOS      gm1 about 25 uS at 1 uA a
                    cascodes 10/1 um on both pair drains with their gates on    side
                    vin, PMOS mirror 4/4 um on vin, dummies at each row end
@@ -54,7 +55,20 @@ ldo_comp           CC as two 5 pF cap_cmim between pg and x, MRC (ten 1/3 um   C
 ldo_divider        six rhigh units of about 200 kOhm (1 um wide), one above    vfb = 5/6 vout, 1 uA
                    vfb and five below, and a dummy at each end
 ldo_pass           PMOS pass device 400/0.5 um in 40 fingers, PMOS pull-up     VSG 0.55 V at 11.5 uA,
-                   of pg driven by pgup_b, NMOS discharge of vout from pd      0.8 V at 500 uA (tt)
+                   of pg driven by pgup_b, NMOS discharge of vout from pd,     0.8 V at 500 uA (tt),
+                   a 1/0.5 um sense PMOS on pg whose drain leaves on isense    isense about Iload/375
+                   through a 4/0.5 um cascode and an 8/0.5 um guard on pd;
+                   the cascode's gate comes from two PMOS diodes on vin
+                   sunk by about 20 nA from bias_n
+ldo_adapt          a diode for isense with an offset leg on bias_n, eight      tail + about 0.019 Iload
+                   10/2 um tail legs and one replica leg, a 112/2 um ceiling   above 20 uA, at most
+                   leg on bias_n, and a gate-line pull-down on gl_pd           11.5 to 11.9 uA added
+ldo_fast           falling path: 3 pF from vout to the source of a 2/0.5 um    paths rest near 150 nA
+                   common-gate NMOS into pg, clamped by a 4/2 um diode;        (60 to 200 nA over
+                   rising path: 6 pF into a 40/0.5 um PMOS diode on vin and a  corners), about 6 uA
+                   10/0.5 um common-gate PMOS into pg; cross feeds between     each at 150 mV of
+                   them; 10 pF from vout to the first stage's tail through a   swing; 19 pF of MIM
+                   switch whose gate is vout
 ldo_shift          vddl inverters, a cascoded hv latch with two keepers,       a few nA from vin, 0.7 uA
                    drivers that make pgup_b, en_hv and gl_pd from pd, and      more while boost is high
                    boost_hv and boost_b from boost, and a vddl-loss detector
@@ -142,6 +156,41 @@ pass gate through vout from the start, and the Miller loop limits the output sle
 (0.4 V/us). With MRC and the gate path in parallel, the boosted loop keeps about 10 kOhm of nulling
 resistance and 60 degrees or more of phase margin at 10 uA.
 
+Fast load edges
+---------------
+
+The domain that vout supplies switches its load in nanoseconds, while the loop's first stage moves pg
+by at most its tail current. Three additions work beside the two-stage amplifier and leave its
+topology as it is.
+
+The sense device in ldo_pass copies the pass current at about 1/375 into isense. ldo_adapt takes an
+offset of about 64 nA from it, so that nothing is added at 10 uA of load, and mirrors the rest with a
+gain of 8 into the tail and a gain of 1 into the replica sink. gm1 then grows with the load, and RC
+falls with the replica current as about its square root, so that the nulling zero follows the output
+pole. A 112/2 um leg on bias_n caps the added tail near 12 uA. Without that cap a start with pg low
+is a second operating point, in which the tail outgrows what the first stage's mirror can return and
+vout stays at vin.
+
+ldo_fast answers the edges of vout before the loop can. A falling vout pulls its common-gate NMOS's
+source down through 3 pF and so pulls pg down, and a rising vout pushes pg up through the PMOS
+counterpart on 6 pF. Each path rests near 150 nA from a replica stack on bias_n and needs about
+150 mV of swing to reach 6 uA, so each diode's surge is also copied, at about 0.12 and 0.19, into the
+other path's stack. Each copy passes through a device on the bias, so the pair of copies cannot hold
+itself up while the bias is off. The largest share of the falling response comes from 10 pF between
+vout and the first stage's tail. A falling vout pulls the tail down, and the pair, already at 1 uA a
+side, passes that charge to pg through its vref side before the mirror answers. The charge is common
+to both sides, and the mirror returns the vfb side's share within 10 to 20 ns, so the net pull on pg
+comes only once the droop unbalances the pair, at roughly 80 mV of vout or more. Small and slow
+steps gain nothing from it. The switch in series
+has its gate on vout, so it opens below about 0.9 V of vout and the capacitor draws nothing from pg
+while vin rises ahead of vddl. A rising vout pushes the same charge into the tail and cuts the pair
+off for a while, which slows pg on a rising vin (see the design review). The three MIM plates of
+ldo_fast take about 12,650 um2, as much as the whole drawn core.
+
+The falling path's source node is clamped by its diode against upward moves, so a rising vout in a
+wake-up leaves it at rest. Nothing holds it while boost is high: boost is wired to ldo_fast, but no
+device there uses it yet. In the wake-up runs the node is back at rest before ready rises.
+
 Layout core
 -----------
 
@@ -187,14 +236,21 @@ Bench                 What it does
 ====================  ===================================================================================
 regulation            DC sweep of the load from 10 to 500 uA
 regulation_transient  vin ramp from 0 V, 280 us at 10 uA, then a 1 ms load ramp to 500 uA
-quiescent             10 uA load, vin current less the load at the end of a 200 us transient
-loop                  AC, voltage and current injection between vfb_div and vfb, iload and boost as parameters
+quiescent             vin current less the load at the end of a 200 us transient, at 10, 100 and 500 uA
+loop                  AC, voltage and current injection between vfb_div and vfb, iload, boost and the
+                      capacitance added on vout (cadd) as parameters
 loadstep              10 to 500 uA and back with 5 us edges
+loadstep_fast         10 to 500 uA and back with edges of tedge (100 ns and 10 ns): lowest and highest
+                      vout, settling to 1 %, least v(x) - v(vout)
 psrr                  AC on vin, 100 uA load
 powerdown             whole circuit with the sequencer, pd high, end of a 20 us transient
 wakeup                whole circuit with the sequencer and the clock, pd falls at 5 us, 100 uA load
 vin_first             whole circuit, vin ramps to the corner's value in 10 us with vddl, pd and clk at 0 V
 vddl_dip              whole circuit, enabled, vddl drops to 0 V for 2 us and comes back
+wakeup_step           whole circuit with the sequencer, 10 to 500 uA and back with 100 ns edges 1 us
+                      after ready
+pass_block            sense ratio of ldo_pass at 10, 100 and 500 uA and at both ends of vin
+adapt_block           tail and replica currents that ldo_adapt adds at 10 to 500 uA of load, and its ceiling
 pd_glitch             whole circuit, pd high for 2 us in the middle of a wake-up and low again: boost of the
                       second wake-up, vout peak, ready within 20 us of the second enable, oxide voltages
 comp_block            MRC resistance (AC into pg) and current limit (a fast fall of pg)
@@ -202,14 +258,16 @@ ea_block              gm1, tail node and first-stage gain
 shift_block           levels, delays, order of en_hv and gl_pd, static current of the shifter
 kit_rules             layout/kit_rules.py on the core's GDS: LU.b and the wide-line spacing rules
 model                 command: block simulations through the corner's netlist, a fit of the Verilog-A
-                      model's parameters, and the 10 to 500 uA step on the transistors and on the model
+                      model's parameters, and the 10 to 500 uA step with 5 us and with 100 ns edges on
+                      the transistors and on the model
 sequencer_bench       command: SystemVerilog testbench of the sequencer against a behavioural regulator
 sequencer_reset       command: Icarus reset test, fails on any unknown output from several starting states
 sequencer_flow        command: the kit's stock OpenROAD flow at the slow and fast Liberty sets
 ====================  ===================================================================================
 
 Benches feed the bias from vin through a 1 uA source whose compliance ends 0.1 V below vin, and the clock
-and pd through 1 kOhm with 5 ns edges. Every run uses ngspice's itl1=1000, and a transient fallback of
+and pd through 1 kOhm with 5 ns edges. Every run uses ngspice's itl1=1000 and 1000 TOhm from every node to ground (rshunt), which
+stands for junction leakage on the nodes that float in power-down, and a transient fallback of
 the operating point runs for 300 us (optran), long enough for the regulator to settle. Loads taper to zero below 0.3 V. Steady-state benches drive boost
 low through 1 kOhm. The powerdown, wakeup, vin_first, vddl_dip, pd_glitch and shift_block benches write their node
 voltages, and benches/oxide_stress.py prints the largest \|VGS\| and \|VGD\| of every MOS in the circuit.

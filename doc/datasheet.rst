@@ -3,8 +3,8 @@ nitidrail datasheet
 
 nitidrail is a capless 1.2 V LDO hard macro on IHP SG13G2 for an always-on sensor domain. You feed it
 1.8 to 3.6 V at vin, a 1.0 V reference, a 1 uA bias current and the 1 MHz clock of the 1.2 V logic
-domain, and it supplies up to 500 uA at vout into its own 50 pF of cap_cmim. It draws 4.4 uA of
-quiescent current, about 19 nA in power-down, and wakes up with a boosted sequence that raises ready
+domain, and it supplies up to 500 uA at vout into its own 50 pF of cap_cmim. It draws 4.7 uA of
+quiescent current, about 20 nA in power-down, and wakes up with a boosted sequence that raises ready
 once vout has settled. Every device is sg13_hv.
 
 Figures and views
@@ -62,14 +62,20 @@ Condition                 Range
 ========================  =======================================================================
 vin                       1.8 to 3.6 V
 vddl                      1.08 to 1.32 V
-Load current              10 to 500 uA, load steps with edges of 5 us or slower
+Load current              10 to 500 uA, load steps with edges of 100 ns or slower
+Capacitance added on vout  at most 200 pF, beside the macro's own 50 pF
 Temperature               -20 to 85 C
 vref                      1.0 V, from a source that needs no current
 ibias                     1 uA into the pin, with at least 0.1 V of compliance below vin
 clk                       1 MHz, only needed during a wake-up
 ========================  =======================================================================
 
-The loop is compensated for the 50 pF inside the macro. Capacitance added on vout was not simulated.
+The loop is compensated for the 50 pF inside the macro, and keeps at least 45 degrees with up to 200 pF
+of the supplied domain's own capacitance added on vout (see Stability). With boost held high, which
+lasts only through a wake-up, and 200 pF added, a single run at typical gave 47.2 degrees at 10 uA and
+81.6 degrees at 100 uA (``signoff sim signoff/nitidrail.toml loop --corner typical`` with boost 1 and
+cadd 200p, extracted core); no row holds that case, and the slow and fast corners were not run. Load
+steps with 10 ns edges are outside the rows (see Fast load edges).
 Drive pd from the logic domain's own reset, so that pd is high while vddl comes up.
 
 Regulation
@@ -81,13 +87,13 @@ the pair and the divider.
 =============================================  ========  ========  ========  ===============  =========
 Figure (limit)                                 typical   slow      fast      View             Run
 =============================================  ========  ========  ========  ===============  =========
-Vout error, 10 to 500 uA, vin 1.8 V (2.5 %)    0.033 %   0.036 %   0.034 %   extracted core   whole
-Vout error, 10 to 500 uA, vin 3.6 V (2.5 %)    0.009 %   0.006 %   0.014 %   extracted core   whole
-Vout error, 20 mismatch samples (2.5 %)        0.29 %                        extracted core   whole
+Vout error, 10 to 500 uA, vin 1.8 V (2.5 %)    0.28 %    0.25 %    0.39 %    extracted core   whole
+Vout error, 10 to 500 uA, vin 3.6 V (2.5 %)    0.037 %   0.048 %   0.056 %   extracted core   whole
+Vout error, 20 mismatch samples (2.5 %)        0.53 %                        extracted core   whole
 =============================================  ========  ========  ========  ===============  =========
 
 The mismatch run is at the typical corner with vin 1.8 V. The same 20 samples after a slow load ramp,
-with no DC operating point solved, give 0.29 % as well.
+with no DC operating point solved, give 0.53 % as well.
 
 Quiescent current
 -----------------
@@ -98,11 +104,15 @@ divider included.
 =============================================  ========  ========  ========  ===============  =========
 Figure (limit)                                 typical   slow      fast      View             Run
 =============================================  ========  ========  ========  ===============  =========
-Quiescent current (10 uA, stretch goal 5 uA)   4.43 uA   4.09 uA   5.02 uA   extracted core   whole
+Quiescent current (10 uA, stretch goal 5 uA)   4.74 uA   4.24 uA   5.39 uA   extracted core   whole
+Beyond the load at 100 uA (10 uA)              6.88 uA   6.38 uA   7.71 uA   extracted core   whole
+Beyond the load at 500 uA (25 uA)              16.59 uA  15.84 uA  17.91 uA  extracted core   whole
 =============================================  ========  ========  ========  ===============  =========
 
 The specification gives the quiescent current at the typical corner. The slow and fast figures are
-those that the model bench measured on the transistors at those corners.
+those that the model bench measured on the transistors at those corners. Above about 20 uA of load the
+tail and the replica grow with the load, so the supply current beyond the load rises to the two lower
+rows, a current efficiency of 93 % at 100 uA and 96 % at 500 uA (typical).
 
 Stability
 ---------
@@ -113,12 +123,19 @@ injection, so that the divider's load stays in place.
 =============================================  ========  ========  ========  ===============  =========
 Figure (limit)                                 typical   slow      fast      View             Run
 =============================================  ========  ========  ========  ===============  =========
-Phase margin at 10 uA (45 deg)                 83.5 deg  82.1 deg  83.9 deg  extracted core   whole
-Phase margin at 500 uA (45 deg)                110 deg   108 deg   111 deg   extracted core   whole
-Phase margin with boost, 10 uA (45 deg)        62.2 deg  64.3 deg  60.2 deg  extracted core   whole
-Phase margin with boost, 100 uA (45 deg)       94.6 deg  95.0 deg  92.5 deg  extracted core   whole
-Phase margin at 10 uA, 20 samples (45 deg)     82.3 deg                      extracted core   whole
-Phase margin with boost, 20 samples (45 deg)   61.1 deg                      extracted core   whole
+Phase margin at 10 uA (45 deg)                 90.3 deg  93.0 deg  90.0 deg  extracted core   whole
+Phase margin at 50 uA (45 deg)                 102 deg   106 deg   102 deg   extracted core   whole
+Phase margin at 100 uA (45 deg)                106 deg   106 deg   107 deg   extracted core   whole
+Phase margin at 250 uA (45 deg)                108 deg   96.2 deg  111 deg   extracted core   whole
+Phase margin at 500 uA (45 deg)                98.3 deg  82.4 deg  107 deg   extracted core   whole
+Phase margin with boost, 10 uA (45 deg)        77.5 deg  72.8 deg  76.4 deg  extracted core   whole
+Phase margin with boost, 100 uA (45 deg)       98.7 deg  91.9 deg  98.7 deg  extracted core   whole
+Phase margin at 10 uA, 20 samples (45 deg)     87.6 deg                      extracted core   whole
+Phase margin with boost, 20 samples (45 deg)   75.5 deg                      extracted core   whole
+Phase margin at 500 uA, 20 samples (45 deg)    91.2 deg                      extracted core   whole
+200 pF added on vout, 10 uA (45 deg)           64.6 deg  65.0 deg  63.1 deg  extracted core   whole
+200 pF added on vout, 100 uA (45 deg)          94.2 deg  89.2 deg  93.4 deg  extracted core   whole
+200 pF added on vout, 500 uA (45 deg)          82.9 deg  67.9 deg  89.4 deg  extracted core   whole
 Core phase margin, 10 and 500 uA (45 deg)      83.5 deg  82.1 deg  83.9 deg  extracted core   core
 =============================================  ========  ========  ========  ===============  =========
 
@@ -130,10 +147,41 @@ Load transient
 =============================================  ========  ========  ========  ===============  =========
 Figure (limit)                                 typical   slow      fast      View             Run
 =============================================  ========  ========  ========  ===============  =========
-Undershoot, 10 to 500 uA in 5 us (200 mV)      43.3 mV   39.4 mV   49.9 mV   extracted core   whole
+Undershoot, 10 to 500 uA in 5 us (200 mV)      34.0 mV   31.8 mV   38.8 mV   extracted core   whole
 =============================================  ========  ========  ========  ===============  =========
 
 .. image:: plots/loadstep.png
+
+Fast load edges
+---------------
+
+The domain's load steps in nanoseconds. The sense device, ldo_adapt and ldo_fast hold vout within the
+1.08 to 1.32 V over which the kit's 1.2 V standard cells are characterised for a 10 to 500 uA step and
+back with 100 ns edges.
+
+=============================================  ========  ========  ========  ===============  =========
+Figure (limit)                                 typical   slow      fast      View             Run
+=============================================  ========  ========  ========  ===============  =========
+Lowest vout, 100 ns edges (1.08 V)             1.1002 V  1.1070 V  1.0866 V  extracted core   whole
+Highest vout, 100 ns edges (1.32 V)            1.3062 V  1.3075 V  1.3170 V  extracted core   whole
+Settling to 1 %, 100 ns edges (5 us)           1.33 us   1.08 us   1.44 us   extracted core   whole
+Least v(x) - v(vout), 100 ns (-0.35 V)         -0.163 V  -0.146 V  -0.185 V  extracted core   whole
+Lowest vout, 10 ns edges (stretch 1.08 V)      1.0526 V  1.0614 V  1.0309 V  extracted core   whole
+Highest vout, 10 ns edges (stretch 1.32 V)     1.3212 V  1.3222 V  1.3345 V  extracted core   whole
+Lowest vout, step 1 us after ready (1.08 V)    1.0950 V  1.1001 V  1.0816 V  extracted core   whole
+Highest vout, step 1 us after ready (1.32 V)   1.3057 V  1.3071 V  1.3164 V  extracted core   whole
+Sense ratio at 500 uA (320 to 430)             380       370       375       schematic        whole
+Tail added at 10 uA load (0.05 uA)             0.00 uA   0.00 uA   0.00 uA   schematic        whole
+Largest tail added (16 uA)                     11.7 uA   11.5 uA   11.9 uA   schematic        whole
+=============================================  ========  ========  ========  ===============  =========
+
+The step rises at 20 us and falls at 40 us. The 10 ns stretch rows are not met, and at the
+crossing corners of the crossing run the 100 ns step reached 1.0739 to 1.3382 V (slow transistors,
+85 C, vin 1.8 V); see signoff/pending. The settling time runs from the end of each edge until vout
+stays within 1 % of its final value, the longer of the two. The 10 ns rows are stretch rows and gate
+nothing. The model's undershoot for the same 100 ns step is given under Model.
+
+.. image:: plots/loadstep_fast.png
 
 Supply rejection
 ----------------
@@ -141,13 +189,14 @@ Supply rejection
 =============================================  ========  ========  ========  ===============  =========
 Figure (limit)                                 typical   slow      fast      View             Run
 =============================================  ========  ========  ========  ===============  =========
-PSRR at 1 kHz, 100 uA (40 dB)                  50.6 dB   50.2 dB   50.3 dB   extracted core   whole
-PSRR at 100 kHz, 100 uA (stretch goal 25 dB)   11.2 dB   11.2 dB   11.0 dB   extracted core   whole
+PSRR at 1 kHz, 100 uA (40 dB)                  52.3 dB   50.9 dB   52.3 dB   extracted core   whole
+PSRR at 100 kHz, 100 uA (stretch goal 25 dB)   13.2 dB   13.5 dB   13.1 dB   extracted core   whole
 =============================================  ========  ========  ========  ===============  =========
 
 The stretch goal at 100 kHz is not met. The loop crosses over at 320 to 380 kHz, and 25 dB at 100 kHz
 would take about 4.5 times the first stage's transconductance, which the quiescent budget does not
-allow with a fixed tail.
+allow with a fixed tail. The tail that grows with the load gives 13.1 to 13.5 dB at 100 uA; the
+feed-forward of the input edge is the planned route to 25 dB.
 
 .. image:: plots/psrr.png
 
@@ -160,10 +209,10 @@ mirror is grounded. You can raise pd at any time, also in the middle of a wake-u
 =================================================  ========  ========  ========  ===============  =========
 Figure (limit)                                     typical   slow      fast      View             Run
 =================================================  ========  ========  ========  ===============  =========
-Input current in power-down (200 nA, at fast)                          19.1 nA   extracted core   whole
-Largest gate voltage in power-down (3.3 V)         2.65 V    1.75 V    2.99 V    extracted core   whole
-vout while vin rises before vddl (0.1 V)           0.045 V   0.017 V   0.053 V   extracted core   whole
-vout, vin first, 20 mismatch samples (0.1 V)       0.063 V                       extracted core   whole
+Input current in power-down (200 nA, at fast)                          19.5 nA   extracted core   whole
+Largest gate voltage in power-down (3.3 V)         3.22 V    1.76 V    2.99 V    extracted core   whole
+vout while vin rises before vddl (0.1 V)           0.051 V   0.020 V   0.060 V   extracted core   whole
+vout, vin first, 20 mismatch samples (0.1 V)       0.069 V                       extracted core   whole
 =================================================  ========  ========  ========  ===============  =========
 
 Every gate oxide except the pass device's stays within 3.3 V, as gate-source and as gate-drain
@@ -181,13 +230,13 @@ falls.
 =================================================  ========  ========  ========  ===============  =========
 Figure (limit)                                     typical   slow      fast      View             Run
 =================================================  ========  ========  ========  ===============  =========
-Enable to vout within 2 %, 100 uA (20 us)          5.05 us   6.19 us   4.15 us   extracted core   whole
+Enable to vout within 2 %, 100 uA (20 us)          8.20 us   9.99 us   6.80 us   extracted core   whole
 Enable to ready, 100 uA (20 us)                    13.26 us  13.26 us  13.26 us  extracted core   whole
-vout after wake-up (1.17 to 1.23 V)                1.2001 V  1.2004 V  1.2001 V  extracted core   whole
-Peak of vout in wake-up (1.32 V)                   1.2006 V  1.2009 V  1.2007 V  extracted core   whole
+vout after wake-up (1.17 to 1.23 V)                1.1997 V  1.2003 V  1.1998 V  extracted core   whole
+Peak of vout in wake-up (1.32 V)                   1.2008 V  1.2003 V  1.2008 V  extracted core   whole
 pd high for 2 us mid wake-up, ready after (20 us)  13.26 us  13.26 us  13.26 us  extracted core   whole
-pd high for 0.2 us mid wake-up, ready after        13.06 us  13.06 us  13.06 us  extracted core   whole
-Peak of vout, interrupted wake-up (1.32 V)         1.2006 V  1.2009 V  1.2007 V  extracted core   whole
+pd high for 0.2 us mid wake-up, ready after        13.06 us  14.06 us  13.06 us  extracted core   whole
+Peak of vout, interrupted wake-up (1.32 V)         1.2008 V  1.2014 V  1.2008 V  extracted core   whole
 =================================================  ========  ========  ========  ===============  =========
 
 .. image:: plots/wakeup.png
@@ -205,13 +254,14 @@ lower vin it keeps regulating.
 =================================================  ========  ========  ========  ===============  =========
 Figure (limit)                                     typical   slow      fast      View             Run
 =================================================  ========  ========  ========  ===============  =========
-Peak of vout, vddl lost for 2 us (1.32 V)          1.2011 V  1.2073 V  1.2010 V  extracted core   whole
-vout 37 us after vddl is back (1.17 to 1.23 V)     1.2001 V  1.2004 V  1.2001 V  extracted core   whole
-Largest gate voltage through the loss (3.3 V)      2.83 V    1.91 V    3.27 V    extracted core   whole
+Peak of vout, vddl lost for 2 us (1.32 V)          1.2008 V  1.2032 V  1.2008 V  extracted core   whole
+vout 37 us after vddl is back (1.17 to 1.23 V)     1.1996 V  1.2003 V  1.1998 V  extracted core   whole
+Largest gate voltage through the loss (3.3 V)      3.23 V    1.90 V    3.20 V    extracted core   whole
 =================================================  ========  ========  ========  ===============  =========
 
-At ss, -20 C and 3.6 V the largest gate voltage through the loss is 3.14 V (``signoff sim
-benches/crossings.toml vddl_dip --corner slow_cold_high_supply``, extracted core).
+At ss, -20 C and 3.6 V the largest gate voltage through the loss was 3.14 V (``signoff sim
+benches/crossings.toml vddl_dip --corner slow_cold_high_supply``, extracted core) before ldo_adapt
+and ldo_fast were added; that run was not repeated.
 
 These cases were not simulated, and you must avoid them or hold pd high until vddl is back:
 
@@ -250,22 +300,30 @@ Model
 model/nitidrail.va is a continuous-time Verilog-A model of the regulator for OpenVAF. It contains the
 first stage (gm1, its output resistance and the tail current that limits its slew), CC with the
 triode nulling resistance, the pass device's gm6 and output conductance against load, the output
-capacitance, the divider, the quiescent current, and power-down and boost as continuous controls. The
+capacitance, the divider, the quiescent current, and power-down and boost as continuous controls. It
+also contains the sense current and the tail and replica currents that ldo_adapt adds, with RC and
+MRC's limit scaled from the replica current, the two common-gate fast paths with their cross feeds,
+and the tail coupling with its switch, split between the pair's direct path to pg and its mirror. The
 model bench fits its parameters at each corner from block simulations of the same netlist and then
-compares the 10 to 500 uA step on the model with that on the transistors.
+compares the 10 to 500 uA step on the model with that on the transistors, with 5 us edges (the row)
+and with 100 ns edges (recorded).
 
 =================================================  ========  ========  ========  ========================  =========
 Figure (limit)                                     typical   slow      fast      View                      Run
 =================================================  ========  ========  ========  ========================  =========
-Undershoot, transistors                            43.27 mV  39.37 mV  49.93 mV  extracted core            whole
-Undershoot, model                                  43.44 mV  38.67 mV  50.56 mV  model                     whole
-Model against transistors (1.0)                    0.016     0.070     0.051     model, extracted core     whole
+Undershoot, transistors                            33.98 mV  31.79 mV  38.78 mV  extracted core            whole
+Undershoot, model                                  33.04 mV  30.19 mV  38.21 mV  model                     whole
+Model against transistors (1.0)                    0.094     0.160     0.057     model, extracted core     whole
+Undershoot with 100 ns edges, transistors          99.3 mV   92.6 mV   113.2 mV  extracted core            whole
+Undershoot with 100 ns edges, model                82.4 mV   78.0 mV   92.1 mV   model                     whole
 Fitted output capacitance (44 to 56 pF)            50.0 pF   55.0 pF   45.0 pF   model                     whole
 Fitted gm1                                         25.6 uS   27.9 uS   22.5 uS   model                     whole
 =================================================  ========  ========  ========  ========================  =========
 
 The ratio divides the difference of the two undershoots by the larger of 25 % of the transistors'
-undershoot and 10 mV.
+undershoot and 10 mV. With 100 ns edges the model is 15 to 21 mV short of the transistors. Its pair and
+tail node are fitted at the lightest load, and it leaves out the ringing near 11 MHz that follows a fast
+edge on the transistors.
 
 On the model fitted at the typical corner, a 10 ms sensor burst profile (idle at 10 uA, bursts to
 500 uA once a millisecond with 5 us edges) gives:
@@ -273,9 +331,9 @@ On the model fitted at the typical corner, a 10 ms sensor burst profile (idle at
 =========  ==========  ===========  ============  ======================  =======  =========
 Burst      Duty cycle  Lowest vout  Highest vout  Average input current   View     Run
 =========  ==========  ===========  ============  ======================  =======  =========
-10 us      1 %         1.1564 V     1.2543 V      19.33 uA                model    burst
-100 us     10 %        1.1564 V     1.2543 V      63.43 uA                model    burst
-500 us     50 %        1.1564 V     1.2543 V      259.43 uA               model    burst
+10 us      1 %         1.1660 V     1.2454 V      19.75 uA                model    burst
+100 us     10 %        1.1660 V     1.2454 V      64.94 uA                model    burst
+500 us     50 %        1.1660 V     1.2454 V      265.74 uA               model    burst
 =========  ==========  ===========  ============  ======================  =======  =========
 
 The input current includes the 1 uA bias.

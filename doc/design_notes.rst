@@ -392,3 +392,146 @@ The first run of the sequencer testbench reported 52 failures, all in restarts a
 stimulus read the edge count in the same time step in which pd fell, before the reference model had
 cleared it, so it stopped waiting before ready could rise. It now waits 1 ns before reading the count.
 The RTL was not at fault.
+
+Sense ratio of a lone finger
+----------------------------
+
+The sense device was planned at N = 400 against the 40 fingers of the pass device. A lone 1 um finger
+carries less current per um than the array, and the ratio came out near 375 at 500 uA, 352 to 398 over
+the corners and vin (pass_block bench while building ldo_pass). ldo_adapt's gains are set for that
+ratio.
+
+Keeper on the sense drain raised vout before vddl
+-------------------------------------------------
+
+A PMOS keeper from vin on the sense drain, gated from pgup_b, held that node in power-down, but its
+gate loaded the shifter latch while vin rose ahead of vddl. vout rose to 1.17 V in vin_first with a
+0.3/30 um keeper, and 24 mV higher with 0.3/0.5 um. The keeper is now a 0.3/1 um NMOS from vin with its
+gate on pg, which conducts only while pg sits at vin, and a PMOS guard with its gate on pd sits between
+the cascode and isense.
+
+Second operating point of the adaptive tail
+-------------------------------------------
+
+The first ldo_adapt had no ceiling. A start with the pass gate low makes a large sense current, which
+drove the tail past what the first-stage mirror can return, so the mirror could no longer pull pg up,
+and vout stayed at vin. The first stage stops pulling pg up at about 18 uA added to the tail (ss,
+1.8 V). A 112/2 um leg on bias_n under the diode and the tail legs now caps the added tail near 14 uA.
+
+Cross feeds of the fast paths held themselves up
+------------------------------------------------
+
+Each fast path's diode current is copied into the other path's stack, so that a falling vout opens the
+falling path sooner. Without a limit the two copies formed a loop that needed no bias. In vin_first, the
+charging current of the rising path's diode opened the falling path through the copy, pg fell, and vout
+reached 0.25 V. Each copy now passes through a device on the bias (32/0.5 um under the PMOS anchor,
+4/2 um on bias_n), so nothing flows before the bias is up. Copies 2.5 times wider raised the loop gain
+enough to run the rest current up fourfold at the fast corner, and the copies stay at about 0.08 of
+their diodes.
+
+New stacks floated to vin in power-down
+---------------------------------------
+
+The cascode-gate stack of the sense path and the replica stacks of ldo_fast float up to vin once their
+sinks stop in power-down, and the sink NMOS below them, with 0 V on bias_n, then saw 3.4 to 3.6 V from
+gate to drain at vin 3.6 V. Each sink now has an NMOS above it with its gate on vin, which holds the
+sink's drain about a threshold below vin.
+
+Falling load edges: the common-gate paths alone stop near 1.05 V
+-----------------------------------------------------------------
+
+The plan sized the falling path for (CC + Cpg) times 2.5 V/us, about 28 uA, and put it in ldo_comp with
+the MRC bypass closed while it fires. Three attempts are recorded (loadstep_fast, tedge 100 ns, whole
+circuit with the extracted core; lowest and highest vout at typical, slow and fast):
+
+1. Common-gate paths resting near 110 nA, 3 pF and 6 pF, cross feeds of 0.08: 1.049, 1.053 and
+   1.029 V, highest 1.323 V at fast.
+2. The falling common-gate device cut from 8/1 um to 2/0.5 um, because its gate-source capacitance
+   dragged its own gate down with the edge, the stacks rebalanced to about 150 nA and the cross feeds
+   raised to 0.12 and 0.19: 1.072, 1.075 and 1.054 V, highest 1.312 V.
+3. Attempt 2 with 7 pF from vout to the first stage's tail: 1.096, 1.103 and 1.083 V, highest
+   1.317 V.
+
+The limit of the first two is the turn-on of a path that rests at nanoamperes. It needs about 150 mV of
+source swing to go from 150 nA to 6 uA (a DC sweep gave 0.16 uA at 0.65 V and 6 uA at 0.80 V of VGS),
+and that swing is most of the 120 mV that vout may lose. Ideal stand-ins gave the same picture. An
+ideal derivative pull of pg gave 1.052, 1.093 and 1.122 V for 3, 6 and 10 pF at typical, and a 10 to
+40 ns lag hardly mattered. A larger Cf of 4.5 or 6 pF gained only 3 to 6 mV. Most of a pulse's effect
+is its I times RC drop across MRC, which springs back when the pulse ends, so the paths ring at about
+12 MHz and the second dip is the deepest. Lowering RC while the path fires (an ideal sink on rsink in
+proportion to the path current) made the dip worse, 1.061 to 1.066 V against 1.073 V, and so did a
+capacitor on the gate line, 1 pF from vout to pg, and degeneration of the common-gate device.
+
+The tail coupling of attempt 3 uses the first stage's own 1 uA a side, which needs no turn-on. It is
+built in ldo_fast beside the drawn core, so ldo_comp and its layout are unchanged and the MRC bypass
+is not closed. The margin is thin at fast, 3.1 mV below and 3.5 mV above. With 10 ns edges, a stretch
+row, attempt 3 gives 1.051 to 1.322 V at typical and 1.029 to 1.335 V at fast.
+
+Tail capacitor loaded pg before vddl
+------------------------------------
+
+Connected straight to the tail, the 7 pF drew the pair's current out of pg while vin rose ahead of
+vddl, and vout reached 0.287 V in vin_first. A switch whose gate was gate_n was too weak at the fast
+corner, where gate_n sits at 1.0 V with the tail at 0.45 V (lowest vout 1.062 V). The switch is now
+40/0.5 um with its gate on vout, about 850 Ohm at 1.2 V and open below about 0.9 V.
+
+A held tail boost rang
+----------------------
+
+An ideal extra tail current of about 8 uA held for 200 ns after a falling edge rang at about 12 MHz with
+x at -0.33 V below vout, because RC did not follow the larger gm1 in that time. The tail coupling adds
+charge for the length of the edge only.
+
+Model fits of the fast paths
+----------------------------
+
+At the fast corner the first fit of the falling path's diode failed with an rms error of 100,000 %
+(model bench, fast). At 85 C a leakage floor of about 4 nA sits under the diode, and the EKV diode gives
+exactly zero at 0 V. The fit of ldo_fast now starts at 20 nA. A sweep of a common-gate device at one gate
+voltage could not separate its threshold from its slope factor, and the fit returned any pair of them,
+so the bench sweeps a second gate level 0.15 V away and the fit refuses data with one level. The grid
+search for a gate line's rest current drifted to large values and ran away, and it is now held to the
+small-injection range. The gate-source capacitance of the falling common-gate device first drags its
+gate down with the source, and adding it to the model moved the model's 100 ns undershoot from 121.6
+to 128.4 mV (model bench, typical, before the tail coupling).
+
+The model's 100 ns undershoot
+-----------------------------
+
+Before the tail coupling was in the model, its 100 ns undershoot was 122.0 mV against 103.2 mV on the
+transistors (model bench, typical). With the coupling fitted (capacitor, switch, the vref side's share
+of the pair current taken from pg at once and the mirror's share through a lag of about 20 to 30 ns)
+it is 12 to 18 mV below the transistors' at the three corners. The pair and the tail node are fitted at
+the lightest load, where the coupling starts from. At full load a fitted pair would be about a third as
+strong and the tail's capacitance about twice as large, and the tail's rest level falls by about 62 mV
+as ldo_adapt adds current, which the model leaves out. The transistors also ring at about 11 MHz after
+the edge, which the model does not. model_undershoot, on 5 us edges, is met at every corner.
+
+Operating point at the slow corner
+----------------------------------
+
+The first whole run with ldo_adapt and ldo_fast stopped in vddl_dip and wakeup_step at the slow corner
+with "Too many analog/event-driven solution alternations" at the sequencer's input bridge, and gave no
+value for their six rows. The DC operating point, with pd high, failed in gmin and source stepping at
+-20 C in every bench with the sequencer, and the transient fallback then left the bridge alternating in
+two of them. In power-down the tail capacitor's switch node, ldo_adapt's ceiling node and the two
+cross-feed limit nodes of ldo_fast sit between devices that are all off, so only femtoamperes of
+junction leakage define them at -20 C. With 1 TOhm from every node to ground (ngspice's rshunt) dynamic
+gmin stepping converged at once (a copy of the failing wakeup_step deck at slow), and the whole run
+passed. The crossing run then put 3.61 V across a device of the shifter in shift_block, wakeup and
+powerdown at slow transistors, -20 C and 3.6 V, because 3.6 pA to ground outweighed what holds the
+latch's side at that corner. The configuration now uses 1000 TOhm (3.6 fA at 3.6 V), with which the
+slow vddl_dip and wakeup_step runs converged and the shifter's largest gate-drain voltage at that
+crossing was 3.05 V. With that value one of the 40 runs of regulation_transient (sample 20, typical,
+vin 3.6 V) stopped with a time step too small at 18.3 us, which it had not done with 1 TOhm, so that
+row stays open in signoff/pending. The nodes still float in power-down, and the wake-up rows show that
+they settle once the bias is up.
+
+Load step just after a wake-up
+------------------------------
+
+With 7 pF of tail coupling the 100 ns step 1 us after ready fell to 1.0771 V at the fast corner (whole
+run), 6 mV lower than the same step in loadstep_fast, while every other row was met. Three attempts
+with a larger capacitor gave 1.0788 V (8 pF), 1.0804 V (9 pF) and 1.0816 V (10 pF, whole run), about
+1.6 mV a picofarad (signoff sim wakeup_step, fast). The tail coupling is now 10 pF. The cause of the
+6 mV between the two benches was not found.

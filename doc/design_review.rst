@@ -334,3 +334,154 @@ pd_glitch bench itself, before the review.
      - The gate-line pull-down is 0.3/40 um, weaker than the pin current, and en_hv's driver from pd
        0.3/20 um, so en_hv falls after the line has started down.
      - rows pd_glitch_oxide_vgs and pd_glitch_oxide_vgd
+
+Review of the fast load edges
+-----------------------------
+
+The plan for fast load edges (the Third plan's load step: the sense device, ldo_adapt and the fast path
+for a falling vout) came with seven findings of an earlier review, listed first. The changed plan as
+built here, with the fast paths in a block of their own (ldo_fast) beside ldo_core rather than in
+ldo_comp, was then reviewed by a reviewer who had no part in it and read only the specification and
+that plan. The reviewer worked cases by hand at the worst corner with small ngspice decks of its own on
+the kit's models. Its five findings follow the first seven.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A tail that grows with the load while RC stays fixed takes the loop above the nulling zero: beta
+       gm1 RC about 3.4 and about 10 degrees at 500 uA
+     - serious
+     - ldo_adapt feeds the replica sink as well as the tail, and the tail has a ceiling. The planted
+       fault adapt_replica_on_tail (replica leg on the tail) is caught by phase_margin in the whole
+       run. Before the tail coupling was added it took the margin at 500 uA to -14 to 16 degrees over
+       20 samples (signoff sim loop, typical, iload 500u).
+     - rows phase_margin, phase_margin_mid, phase_margin_full_mismatch, phase_margin_boost,
+       phase_margin_domain; beta_gm1_rc printed by the loop bench; fault adapt_replica_on_tail
+   * - Slew currents above MRC's 6 uA saturation take CC out of the loop while pg falls
+     - serious
+     - Partly followed. The fast paths pull pg through ldo_fast at about 6 uA each, and most of the
+       falling response comes from 7 pF into the first stage's tail, which moves pg through the pair
+       without passing MRC. The MRC bypass is not closed while they fire, since ldo_comp is unchanged.
+       x stays above -0.35 V at 100 ns edges; at 10 ns (stretch) it reached -0.37 V at fast.
+     - rows fast_load_x_margin and fast_load_settle
+   * - The sense device sees the whole input on its oxide in power-down
+     - serious
+     - The sense drain leaves through a PMOS cascode and a PMOS guard whose gate is pd, an NMOS keeper
+       on pg holds the sense drain near pg in power-down, and every new stack has an NMOS with its gate
+       on vin below it. The pass device stays the only exemption.
+     - rows powerdown_oxide_vgs, powerdown_oxide_vgd, wakeup_oxide_*, vin_first_oxide_*,
+       vddl_dip_oxide_*, pd_glitch_oxide_* and the _hot rows
+   * - The quiescent and efficiency budgets did not add up
+     - serious
+     - Nothing is added below about 20 uA of load (an offset leg on bias_n), the sense device is 1 um,
+       and the tail grows by about 2 % of the load up to 11.5 to 11.9 uA. Quiescent current 4.74 uA at
+       typical; beyond the load 6.88 and 16.59 uA at 100 and 500 uA (whole run).
+     - rows iq, iq_stretch, adapt_idle, adapt_ceiling, supply_overhead_100u, supply_overhead_500u; the
+       crossing run
+   * - A pull-up or a cascode on bias_p in the sense path opens a DC path in power-down
+     - serious
+     - No pull-up on the sense drain, the cascode's gate has its own PMOS stack, and ldo_adapt's gate
+       line is grounded by gl_pd as ldo_bias's is.
+     - row pd_current at the three corners and in the crossing run
+   * - The falling path's source node, coupled to vout, is left high by the rise of vout in a wake-up
+       and the path is disarmed for about 30 us
+     - serious
+     - A diode from that node to vss clamps it at its rest level against upward moves. Nothing holds it
+       while boost is high yet; in a wake-up at typical it was back at its rest level (0.5655 against
+       0.5653 V) before ready.
+     - rows wakeup_step_min and wakeup_step_max (the step 1 us after ready); the overload case waits
+       for the current limit
+   * - A sense cascode gated from bias_p goes blind after vin falls at the cold corner
+     - serious
+     - The cascode's gate has its own stack of two PMOS diodes from vin, sunk by about 20 nA from
+       bias_n, so it follows a falling vin at about 1 V/us.
+     - not run yet: the line-step bench with a load step 20 us after vin falls is the line work's
+   * - Common-gate paths resting at about 50 nA pass only 2.2 to 5 uA within the 0.12 V window of
+       vout, far from the plan's 28 uA
+     - serious
+     - Found in the runs too: the first cut stopped at 1.029 to 1.053 V. The tail coupling added
+       charge without a turn-on swing, and the falling path's common-gate device was made smaller so
+       that its own gate is not dragged down. Three attempts are in the design notes.
+     - rows fast_load_min and fast_load_max, at 100 ns and 10 ns edges
+   * - The new PMOS stacks float to vin in power-down, so the sink NMOS and the sense cascode see 3.4
+       to 3.6 V from gate to drain
+     - serious
+     - Each sink has an NMOS above it with its gate on vin, the sense path has a PMOS guard on pd, and
+       the fast path's feed has a PMOS with its gate on vss.
+     - the oxide rows of powerdown, vin_first, vddl_dip, pd_glitch and wakeup, the _hot rows
+   * - The replica sink runs out of headroom: rsink falls to about 0.1 V at 0.7 to 1.35 uA of replica
+       current (ss to ff), so RC stops following the load and x - vout can pass MRC's knee in the dip
+     - serious
+     - Not fixed. The replica leg is a plain mirror to vss, and beta gm1 RC reaches 0.63 to 0.73 at
+       500 uA against the plan's 0.5, with the phase margin at 82.4 degrees or more.
+     - rows phase_margin and phase_margin_full_mismatch at 500 uA, fast_load_x_margin; beta_gm1_rc
+       printed by the loop bench
+   * - The sense ratio is 0.75 to 1.16 of 400 over the corners, and the offset leg leaves 24 % of
+       margin at 10 uA
+     - minor
+     - The ratio is 370 to 380 at 500 uA over the corners (352 to 398 with vin), and the offset leaves
+       at most 0.0002 uA added at 10 uA of load (fast).
+     - rows sense_ratio, adapt_idle, iq and iq_stretch; phase_margin_full_mismatch
+   * - The rising path couples vin into pg, about -27 dB at 100 kHz
+     - minor
+     - Not fixed here. Supply rejection at 100 kHz is the line work's.
+     - rows psrr_1k and psrr_100k (stretch)
+
+Review of the tail coupling
+---------------------------
+
+The tail coupling (10 pF and a switch from vout into the first stage's tail) was added after the review
+above, while the falling-edge rows were being met. A reviewer who had no part in it then read only the
+specification, doc/architecture.rst and the subcircuits, and ran decks of its own on the whole circuit
+with the extracted core, with and without the coupling, at 10 uA of load unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - vin rising from 1.8 to 3.6 V at light load takes vout far above 1.32 V, and the coupling makes it
+       worse: 2.830 V against 2.618 V without it (ss, 1 us edge), 2.810 against 2.563 V (ff, 1 us),
+       1.657 against 1.575 V (ss, 10 us). A rising vout pushes its charge into the tail, which rose to
+       about 1.6 V and cut the pair off just when pg must follow vin. On a falling vin the coupling
+       helps (0.614 against 0.546 V, ff, 1 us)
+     - serious
+     - Not fixed here. The overshoot without the coupling is the line step's own problem (2.78 V at
+       1 us before this work). A one-way coupling, with a diode from ct to vss as the falling path
+       has, was suggested and is left to the line work, which must meet its rows with the coupling in.
+     - not run in CI: the line-step bench of the line work (vin edges of 10 and 1 us at 10 and 500 uA)
+   * - The release of a 500 uA load with 100 ns edges has 3 mV of margin at fast: 1.3170 V against
+       1.3122 V without the coupling, because ct's current takes part of the tail from the pair
+     - minor
+     - No change. The coupling lowers the 10 ns peak (1.3345 against 1.3469 V) and raises every low
+       point (1.0866 against 1.0543 V at 100 ns).
+     - rows fast_load_max and wakeup_step_max at the three corners
+   * - The coupling's charge is common to both sides of the pair, so it pulls pg only once the droop
+       unbalances the pair, at roughly 80 to 100 mV of vout (hand analysis)
+     - minor
+     - The architecture now says so. The 5 us load step is not expected to gain from it.
+     - rows fast_load_min and undershoot
+   * - The documents still gave 7 pF and 16 pF of MIM, and the three plates of ldo_fast (about
+       12,650 um2) equal the whole drawn core's area
+     - minor
+     - The architecture now gives 10 pF, 19 pF and the area. boost is wired to ldo_fast and unused.
+     - not a run; doc/architecture.rst
+   * - After a transient operating point at ss, ct starts charged and vout is 1.006 V at 2 us and
+       1.1836 V on average over 8 to 10 us, against 1.1995 V by 5 us without the coupling
+     - minor
+     - No change. The load benches step at 20 us and the wake-up benches start in power-down.
+     - rows wakeup_settle, fast_load_min (step at 20 us)
+
+The reviewer found no fault in the oxide voltages of the switch, the plates, the pair and its cascodes
+(at most about 1.8 V on the switch), in the quiescent and power-down currents, in vin rising before
+vddl, or in the loop, where the inner path through the tail is about 3 % of the main term at crossover
+by hand. It did not run the slow load steps with 10 and 100 ns edges, a wake-up after a long or a short
+power-down, or an entry into power-down that measures how far below 0 V ct goes.

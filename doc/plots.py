@@ -88,6 +88,26 @@ def loadstep():
     figure.savefig(OUT / "loadstep.png", dpi=90)
 
 
+def loadstep_fast():
+    folder = run_folder("loadstep_fast", "typical_tedge_100n")
+    time, (vout, x, load) = columns(folder / "edges.txt", 3)
+    figure, (first, second) = plt.subplots(1, 2, figsize=(7, 3.2), sharey=True)
+    for axis, start in ((first, 20e-6), (second, 40e-6)):
+        shown = (time > start - 0.5e-6) & (time < start + 4e-6)
+        axis.plot((time[shown] - start) * 1e6, vout[shown], label="vout")
+        axis.plot((time[shown] - start) * 1e6, x[shown], label="x", linestyle="--")
+        axis.axhspan(1.08, 1.32, color="green", alpha=0.08)
+        axis.set_xlabel("time from the edge (us)")
+        axis.grid(True, alpha=0.3)
+    first.set_ylabel("V")
+    first.set_title("10 to 500 uA in 100 ns", fontsize=9)
+    second.set_title("500 to 10 uA in 100 ns", fontsize=9)
+    second.legend(loc="lower right")
+    figure.suptitle("Fast load edges, typical corner (extracted core)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(OUT / "loadstep_fast.png", dpi=90)
+
+
 def psrr():
     folder = run_folder("psrr", "typical")
     frequency, (rejection,) = columns(folder / "psrr.txt", 1)
@@ -106,6 +126,7 @@ def main():
     wakeup()
     loop()
     loadstep()
+    loadstep_fast()
     psrr()
     print(f"plots: written to {OUT}")
 

@@ -1,6 +1,6 @@
 * ldo_bias bias mirror and ibias switch
 
-.subckt ldo_bias vin vss ibias en_hv gl_pd boost tail rsink
+.subckt ldo_bias vin vss ibias en_hv gl_pd boost tail rsink bias
 * ibias switch, two in series so that neither sees the whole vin across its oxide in power-down
 * the upper device has its gate on vin and holds the lower drain near vin - 0.7 V
 xmca ibias vin ca vss sg13_hv_nmos w=10u l=1u ng=1

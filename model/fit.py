@@ -168,71 +168,122 @@ def current_limit(time, current, start):
     return float(current[~before].max() - current[before][-1])
 
 
-# Pass device
+def power_law(x, y):
+    """Exponent of y against x by least squares on a log-log scale."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if len(x) < 2 or len(x) != len(y):
+        raise FitError("a power law needs two or more points")
+    if np.any(x <= 0) or np.any(y <= 0):
+        raise FitError("a power law needs positive values")
+    if np.ptp(np.log(x)) < 1e-3:
+        raise FitError("a power law needs distinct points")
+    return float(np.polyfit(np.log(x), np.log(y), 1)[0])
 
-def ekv_current(params, vsg, vsd, ut):
-    """Drain current of the EKV pass device, as the model computes it."""
-    pinch = (vsg - params["vt"]) / params["n"]
-    forward = np.logaddexp(0, pinch / (2 * ut)) ** 2
-    reverse = np.logaddexp(0, (pinch - vsd) / (2 * ut)) ** 2
-    return params["is"] * (forward - reverse) * (1 + params["lambda"] * np.abs(vsd))
 
+# Levenberg-Marquardt
 
-def fit_pass(vsg, vsd, current, ut, limits=PASS_RANGE, iterations=200):
-    """is, vt, n and lambda of the EKV pass device by Levenberg-Marquardt on log current."""
-    inside = (current >= limits[0]) & (current <= limits[1])
-    if inside.sum() < 8:
-        raise FitError("fewer than eight pass device points in the fit range")
-    vsg, vsd, current = vsg[inside], vsd[inside], current[inside]
-
-    # start from the weak-inversion slope and the gate voltage at 20 uA
-    weak = current < 10 * limits[0]
-    if weak.sum() >= 2:
-        slope = np.polyfit(vsg[weak], np.log(current[weak]), 1)[0]
-        n0 = min(max(1 / (slope * ut), 1.0), 3.0)
-    else:
-        n0 = 1.4
-    order = np.argsort(current)
-    vt0 = float(np.interp(math.log(20e-6), np.log(current[order]), vsg[order]))
-    start = np.array([math.log(20e-6 / math.log(2) ** 2), vt0, math.log(n0), 0.05])
-
-    def unpack(vector):
-        return {"is": math.exp(vector[0]), "vt": vector[1], "n": math.exp(vector[2]), "lambda": vector[3]}
-
-    def residual(vector):
-        model = ekv_current(unpack(vector), vsg, vsd, ut)
-        if np.any(model <= 0):
-            return np.full(len(current), 1e3)
-        return np.log(model / current)
-
-    vector, damping = start, 1e-3
+def least_squares(residual, start, iterations=200, step=1e-6):
+    """The parameter vector that minimises the sum of squared residuals, from a start vector, with
+    a forward-difference Jacobian. Returns the vector and its residuals."""
+    vector, damping = np.array(start, dtype=float), 1e-3
     error = residual(vector)
     for _ in range(iterations):
         jacobian = np.empty((len(error), len(vector)))
         for index in range(len(vector)):
             delta = np.zeros_like(vector)
-            delta[index] = 1e-6
-            jacobian[:, index] = (residual(vector + delta) - error) / 1e-6
+            delta[index] = step
+            jacobian[:, index] = (residual(vector + delta) - error) / step
         normal = jacobian.T @ jacobian
         gradient = jacobian.T @ error
-        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -gradient)
-        trial = residual(vector + step)
+        try:
+            change = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), -gradient)
+        except np.linalg.LinAlgError:
+            raise FitError("singular fit") from None
+        trial = residual(vector + change)
         if np.sum(trial**2) < np.sum(error**2):
-            vector, error, damping = vector + step, trial, damping / 3
-            if np.max(np.abs(step)) < 1e-9:
+            vector, error, damping = vector + change, trial, damping / 3
+            if np.max(np.abs(change)) < 1e-9:
                 break
         else:
             damping *= 4
             if damping > 1e9:
                 break
+    return vector, error
+
+
+# MOS devices
+
+def ekv_current(params, vgs, vds, ut, vsb=0.0):
+    """Drain current of an EKV device as the model computes it, with magnitudes for a PMOS. The
+    pinch-off voltage is taken from the bulk, so a source above the bulk (vsb) gives the body effect."""
+    pinch = (vgs + vsb - params["vt"]) / params["n"]
+    forward = np.logaddexp(0, (pinch - vsb) / (2 * ut)) ** 2
+    reverse = np.logaddexp(0, (pinch - vsb - vds) / (2 * ut)) ** 2
+    return params["is"] * (forward - reverse) * (1 + params.get("lambda", 0.0) * np.abs(vds))
+
+def log_ratio(model, target):
+    """Log of model over target, or a large residual where the model is not positive and finite."""
+    if np.any(model <= 0) or not np.all(np.isfinite(model)):
+        return np.full(len(target), 1e3)
+    return np.log(model / target)
+
+
+def fit_within(residual, start, rms_limit, label):
+    """Least-squares fit that fails when the rms residual exceeds rms_limit."""
+    vector, error = least_squares(residual, start)
     rms = float(np.sqrt(np.mean(error**2)))
-    if rms > PASS_RMS_LIMIT:
-        raise FitError(f"pass device fit leaves {100 * rms:.1f} % rms error")
+    if rms > rms_limit:
+        raise FitError(f"{label} fit leaves {100 * rms:.1f} % rms error")
+    return vector, rms
+
+
+
+def fit_ekv(vgs, vds, current, ut, limits, reference, vsb=None, with_lambda=False, rms_limit=0.05,
+            name="device"):
+    """is, vt, n (and lambda) of an EKV device by Levenberg-Marquardt on log current, over the points
+    whose current lies within the limits. reference is a current near the middle of the range."""
+    vsb = np.zeros_like(vgs) if vsb is None else vsb
+    inside = (current >= limits[0]) & (current <= limits[1])
+    if inside.sum() < 8:
+        raise FitError(f"fewer than eight {name} points in the fit range")
+    vgs, vds, vsb, current = vgs[inside], vds[inside], vsb[inside], current[inside]
+    if np.ptp(vgs + vsb) < 0.05:
+        raise FitError(f"{name} points have one gate level, which cannot tell vt from n")
+
+    # start from the weak-inversion slope and the gate voltage at the reference current
+    weak = current < 10 * current.min()
+    if weak.sum() >= 2 and np.ptp(vgs[weak]) > 0:
+        slope = np.polyfit(vgs[weak], np.log(current[weak]), 1)[0]
+        n0 = min(max(1 / (slope * ut), 1.0), 3.0)
+    else:
+        n0 = 1.4
+    order = np.argsort(current)
+    vt0 = float(np.interp(math.log(reference), np.log(current[order]), (vgs + vsb)[order]))
+    start = [math.log(reference / math.log(2) ** 2), vt0, math.log(n0)] + ([0.05] if with_lambda else [])
+
+    def unpack(vector):
+        params = {"is": math.exp(vector[0]), "vt": vector[1], "n": math.exp(vector[2])}
+        if with_lambda:
+            params["lambda"] = vector[3]
+        return params
+
+    def residual(vector):
+        return log_ratio(ekv_current(unpack(vector), vgs, vds, ut, vsb), current)
+
+    vector, rms = fit_within(residual, start, rms_limit, name)
     params = unpack(vector)
-    if params["lambda"] < 0:
-        raise FitError(f"pass device lambda {params['lambda']:.3g} /V is negative")
+    if params.get("lambda", 0.0) < 0:
+        raise FitError(f"{name} lambda {params['lambda']:.3g} /V is negative")
     params["rms"] = rms
     return params
+
+
+# Pass device
+
+def fit_pass(vsg, vsd, current, ut, limits=PASS_RANGE):
+    """is, vt, n and lambda of the EKV pass device."""
+    return fit_ekv(vsg, vsd, current, ut, limits, 20e-6, with_lambda=True, rms_limit=PASS_RMS_LIMIT,
+                   name="pass device")
 
 
 def gate_voltage(params, target, vsd, ut):
@@ -276,6 +327,242 @@ def mean_between(points, low, high):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (high - low))
 
 
+# Load sense and adaptive bias
+
+def sense_ratio(ipass, isense, limits):
+    """Pass current over sense current, a geometric mean over the pass currents within the limits."""
+    inside = (ipass >= limits[0]) & (ipass <= limits[1])
+    if inside.sum() < 3:
+        raise FitError("fewer than three sense points in the load range")
+    if np.any(isense[inside] <= 0):
+        raise FitError("sense current that is not positive in the load range")
+    return float(np.exp(np.mean(np.log(ipass[inside] / isense[inside]))))
+
+
+def sense_node_current(params, voltage, ut):
+    """Current that the sense node takes at a voltage: the offset leg, which leaves saturation below
+    its knee, and the diode of the mirrors."""
+    leg = params["ioffset"] * (1 - np.exp(-voltage / params["knee"]))
+    return leg + ekv_current(params, voltage, voltage, ut)
+
+
+def fit_sense_node(voltage, current, ut, limits, rms_limit=0.1):
+    """ioffset, knee and the diode's is, vt and n of the sense node from its voltage against the sense
+    current, by Levenberg-Marquardt on log current."""
+    inside = (current >= limits[0]) & (current <= limits[1])
+    if inside.sum() < 8:
+        raise FitError("fewer than eight sense node points in the fit range")
+    order = np.argsort(voltage[inside])
+    voltage, current = voltage[inside][order], current[inside][order]
+    if np.any(np.diff(current) <= 0):
+        raise FitError("sense current does not rise with the sense node")
+
+    # the offset leg's plateau is where the node rises fastest against log current
+    rise = np.diff(voltage) / np.diff(np.log(current))
+    plateau = int(np.argmax(rise))
+    offset0 = float(current[plateau])
+    diode = current - offset0
+    above = diode > 2 * offset0
+    if above.sum() < 3:
+        raise FitError("too few sense node points above the offset")
+    slope = np.polyfit(voltage[above][:5], np.log(diode[above][:5]), 1)[0]
+    n0 = min(max(1 / (slope * ut), 1.0), 3.0)
+    reference = float(np.exp(np.mean(np.log(diode[above]))))
+    vt0 = float(np.interp(math.log(reference), np.log(diode[above]), voltage[above]))
+    start = [math.log(offset0), math.log(ut), math.log(reference / math.log(2) ** 2), vt0, math.log(n0)]
+
+    def unpack(vector):
+        return {"ioffset": math.exp(vector[0]), "knee": math.exp(vector[1]), "is": math.exp(vector[2]),
+                "vt": vector[3], "n": math.exp(vector[4])}
+
+    def residual(vector):
+        return log_ratio(sense_node_current(unpack(vector), voltage, ut), current)
+
+    vector, rms = fit_within(residual, start, rms_limit, "sense node")
+    params = unpack(vector)
+    params["rms"] = rms
+    return params
+
+
+def capped(current, gain, ceiling, sharpness):
+    """A gain that runs smoothly into a ceiling."""
+    linear = gain * np.maximum(current, 0)
+    return linear / (1 + (linear / ceiling) ** sharpness) ** (1 / sharpness)
+
+
+def fit_capped(current, added, offset=0.0, rms_limit=0.05, name="mirror"):
+    """gain, ceiling and sharpness of capped() from an input current and the current added at the
+    output, by least squares relative to the largest output. offset is the input at which the output
+    is counted from."""
+    if len(current) < 5:
+        raise FitError(f"fewer than five {name} points")
+    scale = float(np.max(np.abs(added)))
+    if scale <= 0:
+        raise FitError(f"{name} adds no current")
+    small = added < 0.3 * scale
+    if small.sum() < 2 or np.ptp(current[small]) <= 0:
+        raise FitError(f"too few {name} points below its ceiling")
+    gain0 = float(np.polyfit(current[small], added[small], 1)[0])
+    if gain0 <= 0:
+        raise FitError(f"{name} output falls as its input rises")
+    start = [math.log(gain0), math.log(scale), math.log(2.0)]
+
+    def unpack(vector):
+        return math.exp(vector[0]), math.exp(vector[1]), min(math.exp(vector[2]), 20.0)
+
+    def residual(vector):
+        gain, ceiling, sharpness = unpack(vector)
+        return (capped(current, gain, ceiling, sharpness) - capped(offset, gain, ceiling, sharpness) - added) / scale
+
+    vector, rms = fit_within(residual, start, rms_limit, name)
+    gain, ceiling, sharpness = unpack(vector)
+    return {"gain": gain, "ceiling": ceiling, "sharpness": sharpness, "rms": rms}
+
+
+# Fast paths
+
+def falling_path(source, source_current, gate_current):
+    """Common-gate and diode currents of the falling path from a sweep of its held source node. The
+    common-gate device is off at the top of the sweep, so the pass-gate current there is its zero.
+    source_current flows into the holding source, gate_current into the pass-gate source."""
+    order = np.argsort(source)
+    source, source_current, gate_current = source[order], source_current[order], gate_current[order]
+    common_gate = gate_current[-1] - gate_current
+    diode = common_gate - source_current
+    if common_gate[0] <= 0 or diode[-1] <= 0:
+        raise FitError("the falling path's currents have the wrong sign")
+    return source, common_gate, diode
+
+
+def rising_path(source, source_current, gate_current, gate_level):
+    """Common-gate and diode currents of the rising path from a sweep of its held source node. The
+    common-gate device carries nothing where its source meets the pass gate."""
+    order = np.argsort(source)
+    source, source_current, gate_current = source[order], source_current[order], gate_current[order]
+    if not source[0] < gate_level < source[-1]:
+        raise FitError(f"the rising path sweep does not pass the pass gate at {gate_level:.3g} V")
+    common_gate = gate_current - float(np.interp(gate_level, source, gate_current))
+    diode = common_gate + source_current
+    if common_gate[-1] <= 0 or diode[0] <= 0:
+        raise FitError("the rising path's currents have the wrong sign")
+    return source, common_gate, diode
+
+
+def fit_gate_line(voltage, injected, ut, limits, rms_limit=0.05, name="gate line"):
+    """is, vt and n of a stack of diodes taken as one EKV diode, and the rest current that it carries,
+    from its voltage against a current forced into it."""
+    order = np.argsort(injected)
+    voltage, injected = voltage[order], injected[order]
+    if len(voltage) < 8 or np.any(np.diff(voltage) <= 0):
+        raise FitError(f"{name} voltage does not rise with the forced current")
+
+    # the rest current makes log(rest + injected) straightest against voltage at small injection,
+    # where the stack is in weak inversion
+    small = injected <= 0.05 * injected[-1]
+    if small.sum() < 5:
+        raise FitError(f"too few {name} points at small injection")
+    best = None
+    for rest in np.logspace(-12, math.log10(injected[small][-1]), 241):
+        slope, intercept = np.polyfit(voltage[small], np.log(rest + injected[small]), 1)
+        spread = np.sum((np.log(rest + injected[small]) - slope * voltage[small] - intercept) ** 2)
+        if best is None or spread < best[0]:
+            best = (spread, rest, slope)
+    _, rest0, slope = best
+    if slope <= 0:
+        raise FitError(f"{name} current falls as its voltage rises")
+    total = rest0 + injected
+    n0 = min(max(1 / (slope * ut), 1.0), 6.0)
+    reference = float(np.exp(np.mean(np.log(total))))
+    vt0 = float(np.interp(math.log(reference), np.log(total), voltage))
+    start = [math.log(rest0), math.log(reference / math.log(2) ** 2), vt0, math.log(n0)]
+
+    def unpack(vector):
+        return {"rest": math.exp(vector[0]), "is": math.exp(vector[1]), "vt": vector[2], "n": math.exp(vector[3])}
+
+    inside = (injected + rest0 >= limits[0]) & (injected + rest0 <= limits[1])
+    if inside.sum() < 8:
+        raise FitError(f"fewer than eight {name} points in the fit range")
+
+    def residual(vector):
+        params = unpack(vector)
+        return log_ratio(ekv_current(params, voltage[inside], voltage[inside], ut), params["rest"] + injected[inside])
+
+    vector, rms = fit_within(residual, start, rms_limit, name)
+    params = unpack(vector)
+    params["rms"] = rms
+    return params
+
+
+# Tail coupling
+
+def tail_admittance(frequency, tail_voltage, band=(1e4, 1e6)):
+    """Conductance at the lowest frequency and mean capacitance over a band of the tail node, from
+    its voltage for a unit current drawn out of it."""
+    if np.any(tail_voltage == 0):
+        raise FitError("tail voltage of zero")
+    admittance = -1 / tail_voltage
+    conductance = float(admittance[np.argmin(frequency)].real)
+    if conductance <= 0:
+        raise FitError(f"tail conductance {conductance:.3g} S is not positive")
+    capacitance = node_capacitance(frequency, admittance, band)
+    if capacitance <= 0:
+        raise FitError(f"tail capacitance {capacitance:.3g} F is not positive")
+    return {"conductance": conductance, "capacitance": capacitance}
+
+
+def pair_spec(current, conductance, ut):
+    """Specific current of the input pair taken as one EKV device driven at its source, from the tail
+    current and the tail conductance. Their ratio, at least ut, sets the inversion level."""
+    if current <= 0 or conductance <= 0:
+        raise FitError("tail current and conductance must be positive")
+    ratio = current / (conductance * ut)
+    if ratio <= 1:
+        raise FitError(f"tail conductance {conductance:.3g} S exceeds the weak-inversion limit")
+
+    # softplus(x) / sigmoid(x) rises from 1 with x, so the level is found by bisection
+    low, high = -40.0, 200.0
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if np.logaddexp(0, middle) * (1 + math.exp(-middle)) < ratio:
+            low = middle
+        else:
+            high = middle
+    return current / float(np.logaddexp(0, middle)) ** 2
+
+
+def mirror_lag(frequency, gate_current, pair_current, band=(1e4, 1e7)):
+    """Direct share and mirror time constant of the first stage, from the current into the held pass
+    gate for the pair current that a current drawn from the tail brings. The vref side passes its
+    share at once and the mirror returns the rest late: H = -direct + (1 - direct) / (1 + j w tau)."""
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 5:
+        raise FitError("fewer than five tail AC points in the band")
+    if np.any(pair_current[inside] == 0):
+        raise FitError("pair current of zero in the tail band")
+    omega = 2 * math.pi * frequency[inside]
+    measured = gate_current[inside] / pair_current[inside]
+
+    # the quadrature part at low frequency gives the start of tau
+    slow = int(np.argmin(omega))
+    tau0 = -measured[slow].imag / (0.5 * omega[slow])
+    if tau0 <= 0:
+        raise FitError("the pass-gate current does not lag the pair current")
+
+    def residual(vector):
+        direct, tau = vector[0], math.exp(vector[1])
+        error = -direct + (1 - direct) / (1 + 1j * omega * tau) - measured
+        return np.concatenate([error.real, error.imag])
+
+    vector, error = least_squares(residual, [0.5, math.log(tau0)])
+    rms = float(np.sqrt(np.mean(error**2)))
+    if rms > 0.05:
+        raise FitError(f"mirror lag fit leaves {rms:.3f} rms error")
+    direct, tau = float(vector[0]), math.exp(vector[1])
+    if not 0 < direct < 1:
+        raise FitError(f"direct share {direct:.3g} lies outside 0 to 1")
+    return {"direct": direct, "tau": tau, "rms": rms}
+
+
 # Load step
 
 def window_average(time, value, window):
@@ -310,7 +597,16 @@ def undershoot_ratio(model_mv, transistors_mv):
 # Model card
 
 CARD_ORDER = ["rbias", "ibias_nom", "iq_other", "itail", "itail_boost", "gm1", "vos1", "go1", "vsg1", "cpg",
-              "cc", "rc", "rc_boost", "ilim", "is", "vt", "n", "lambda", "cgd", "cl", "rtop", "rbot", "grep"]
+              "cc", "rc", "rc_boost", "ilim", "is", "vt", "n", "lambda", "cgd", "cl", "rtop", "rbot", "grep",
+              "sense_ratio", "ioffset", "offset_knee", "is_sense", "vt_sense", "n_sense", "csense",
+              "ktail", "tail_ceiling", "tail_sharpness", "krep", "rep_ceiling", "rep_sharpness", "irep",
+              "rc_exponent", "ilim_exponent", "gm1_exponent",
+              "cf", "csn", "is_dn", "vt_dn", "n_dn", "is_cgn", "vt_cgn", "n_cgn", "ifeed_n",
+              "is_gn", "vt_gn", "n_gn", "cgn", "cgs_n", "km", "lim_m", "sharp_m",
+              "cu", "csp", "is_dp", "vt_dp", "n_dp", "is_cgp", "vt_cgp", "n_cgp", "ileg_p",
+              "is_gp", "vt_gp", "n_gp", "cgp", "cgs_p", "kn", "lim_n", "sharp_n",
+              "cct", "cct_node", "is_sw", "vt_sw", "n_sw", "vtail", "ctail", "is_pair", "tail_direct",
+              "tau_mirror", "tau_exponent"]
 
 
 def model_card(name, params):

@@ -20,13 +20,14 @@ signoff's own note on the views that each bench simulated is repeated below.
 | Bench | Views |
 |---|---|
 | shift_block | Schematic of ldo_shift, ldo_bias |
-| wakeup | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift, ldo_por |
-| loop | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift, ldo_por |
-| powerdown | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift, ldo_por |
-| vin_first | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift, ldo_por |
-| loadstep | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift, ldo_por |
-| quiescent | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift, ldo_por |
-| regulation | Schematic of ldo_pass, ldo_cout, ldo_bias, ldo_shift, ldo_por |
+| wakeup | Schematic of ldo_pass, ldo_adapt, ldo_fast, ldo_cout, ldo_bias and 2 more |
+| loadstep_fast | Schematic of ldo_pass, ldo_adapt, ldo_fast, ldo_cout, ldo_bias and 2 more |
+| loop | Schematic of ldo_pass, ldo_adapt, ldo_fast, ldo_cout, ldo_bias and 2 more |
+| powerdown | Schematic of ldo_pass, ldo_adapt, ldo_fast, ldo_cout, ldo_bias and 2 more |
+| vin_first | Schematic of ldo_pass, ldo_adapt, ldo_fast, ldo_cout, ldo_bias and 2 more |
+| loadstep | Schematic of ldo_pass, ldo_adapt, ldo_fast, ldo_cout, ldo_bias and 2 more |
+| quiescent | Schematic of ldo_pass, ldo_adapt, ldo_fast, ldo_cout, ldo_bias and 2 more |
+| regulation | Schematic of ldo_pass, ldo_adapt, ldo_fast, ldo_cout, ldo_bias and 2 more |
 | comp_block | Schematic of ldo_bias |
 | ea_block | Schematic of ldo_bias |
 
@@ -34,11 +35,35 @@ signoff's own note on the views that each bench simulated is repeated below.
 
 | Bench | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| quiescent | stretch goal for quiescent current | at most 5 | 5.0078 | uA | fast_hot_low_supply | 5.0078 | 5.0078 | missed on the schematic (stretch) |
+| loadstep_fast | lowest vout for the same step with 10 ns edges | at least 1.08 | 1.0709 | V | slow_cold_high_supply tedge=10n | 1.0709 | 1.0709 | missed on the schematic (stretch) |
+| loadstep_fast | lowest vout for a 10 to 500 uA load step and back with 100 ns edges, the bottom of the 1.2 V domain's logic range | at least 1.08 | 1.0739 | V | slow_hot_low_supply tedge=100n | 1.0739 | 1.0739 | missed on the schematic |
+| loadstep_fast | highest vout over the same step and release | at most 1.32 | 1.3382 | V | slow_hot_low_supply tedge=100n | 1.3382 | 1.3382 | missed on the schematic |
+| loadstep_fast | lowest vout for the same step with 10 ns edges | at least 1.08 | 1.0236 | V | slow_hot_low_supply tedge=10n | 1.0236 | 1.0236 | missed on the schematic (stretch) |
+| loadstep_fast | highest vout for the same step with 10 ns edges | at most 1.32 | 1.3518 | V | slow_hot_low_supply tedge=10n | 1.3518 | 1.3518 | missed on the schematic (stretch) |
+| loadstep_fast | highest vout over the same step and release | at most 1.32 | 1.3235 | V | slow_hot_high_supply tedge=100n | 1.3235 | 1.3235 | missed on the schematic |
+| loadstep_fast | lowest vout for the same step with 10 ns edges | at least 1.08 | 1.0306 | V | slow_hot_high_supply tedge=10n | 1.0306 | 1.0306 | missed on the schematic (stretch) |
+| loadstep_fast | highest vout for the same step with 10 ns edges | at most 1.32 | 1.3374 | V | slow_hot_high_supply tedge=10n | 1.3374 | 1.3374 | missed on the schematic (stretch) |
+| loadstep_fast | highest vout over the same step and release | at most 1.32 | 1.3285 | V | fast_hot_low_supply tedge=100n | 1.3285 | 1.3285 | missed on the schematic |
+| loadstep_fast | lowest vout for the same step with 10 ns edges | at least 1.08 | 1.0219 | V | fast_hot_low_supply tedge=10n | 1.0219 | 1.0219 | missed on the schematic (stretch) |
+| loadstep_fast | highest vout for the same step with 10 ns edges | at most 1.32 | 1.3469 | V | fast_hot_low_supply tedge=10n | 1.3469 | 1.3469 | missed on the schematic (stretch) |
+| loadstep_fast | lowest vout for the same step with 10 ns edges | at least 1.08 | 1.0604 | V | fast_cold_low_supply tedge=10n | 1.0604 | 1.0604 | missed on the schematic (stretch) |
+| loadstep_fast | lowest vout for the same step with 10 ns edges | at least 1.08 | 1.0714 | V | fast_cold_high_supply tedge=10n | 1.0714 | 1.0714 | missed on the schematic (stretch) |
+| loadstep_fast | highest vout over the same step and release | at most 1.32 | 1.3231 | V | slow_transistors_fast_passives tedge=100n | 1.3231 | 1.3231 | missed on the schematic |
+| loadstep_fast | lowest vout for the same step with 10 ns edges | at least 1.08 | 1.0204 | V | slow_transistors_fast_passives tedge=10n | 1.0204 | 1.0204 | missed on the schematic (stretch) |
+| loadstep_fast | highest vout for the same step with 10 ns edges | at most 1.32 | 1.3437 | V | slow_transistors_fast_passives tedge=10n | 1.3437 | 1.3437 | missed on the schematic (stretch) |
+| loadstep_fast | highest vout over the same step and release | at most 1.32 | 1.3288 | V | fast_transistors_slow_passives tedge=100n | 1.3288 | 1.3288 | missed on the schematic |
+| loadstep_fast | lowest vout for the same step with 10 ns edges | at least 1.08 | 1.0322 | V | fast_transistors_slow_passives tedge=10n | 1.0322 | 1.0322 | missed on the schematic (stretch) |
+| loadstep_fast | highest vout for the same step with 10 ns edges | at most 1.32 | 1.3416 | V | fast_transistors_slow_passives tedge=10n | 1.3416 | 1.3416 | missed on the schematic (stretch) |
+| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 |  | deg |  |  |  | not measured |
+| quiescent | stretch goal for quiescent current | at most 5 | 5.2518 | uA | fast_hot_low_supply | 5.2518 | 5.2518 | missed on the schematic (stretch) |
+| quiescent | stretch goal for quiescent current | at most 5 | 5.1055 | uA | fast_cold_high_supply | 5.1055 | 5.1055 | missed on the schematic (stretch) |
+| quiescent | stretch goal for quiescent current | at most 5 | 5.2336 | uA | slow_transistors_fast_passives | 5.2336 | 5.2336 | missed on the schematic (stretch) |
 
 ## Runs that did not finish
 
-None.
+| Bench | Corner | Conditions | Message |
+|---|---|---|---|
+| loop | slow_cold_high_supply | boost=1 iload=10u | ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 5 more; see build/crossings/slow_cold_high_supply/loop/spec/loop/slow_cold_high_supply_boost_1_iload_10u/run.log |
 
 ## Transient operating point
 
@@ -46,233 +71,418 @@ These runs reached their operating point only through ngspice's transient fallba
 
 | Bench | Corner | Conditions |
 |---|---|---|
+| loadstep_fast | slow_cold_high_supply | tedge=100n |
+| loadstep_fast | slow_cold_high_supply | tedge=10n |
+| loadstep_fast | slow_hot_high_supply | tedge=100n |
+| loadstep_fast | slow_hot_high_supply | tedge=10n |
+| loadstep_fast | fast_cold_low_supply | tedge=100n |
+| loadstep_fast | fast_cold_low_supply | tedge=10n |
+| loadstep_fast | fast_cold_high_supply | tedge=100n |
+| loadstep_fast | fast_cold_high_supply | tedge=10n |
+| loadstep_fast | slow_transistors_fast_passives | tedge=100n |
+| loadstep_fast | slow_transistors_fast_passives | tedge=10n |
+| loadstep_fast | fast_transistors_slow_passives | tedge=100n |
+| loadstep_fast | fast_transistors_slow_passives | tedge=10n |
+| loop | slow_cold_high_supply | iload=10u |
+| loop | slow_cold_high_supply | iload=500u |
+| loop | slow_cold_high_supply | boost=1 iload=100u |
+| loop | slow_cold_high_supply | iload=50u |
+| loop | slow_cold_high_supply | iload=100u |
+| loop | slow_cold_high_supply | iload=250u |
+| loop | slow_cold_high_supply | cadd=200p iload=10u |
+| loop | slow_cold_high_supply | cadd=200p iload=100u |
+| loop | slow_cold_high_supply | cadd=200p iload=500u |
+| loop | slow_hot_low_supply | iload=500u |
+| loop | slow_hot_low_supply | cadd=200p iload=500u |
+| loop | slow_hot_high_supply | iload=10u |
+| loop | slow_hot_high_supply | iload=500u |
+| loop | slow_hot_high_supply | boost=1 iload=10u |
+| loop | slow_hot_high_supply | boost=1 iload=100u |
+| loop | slow_hot_high_supply | iload=50u |
+| loop | slow_hot_high_supply | iload=100u |
+| loop | slow_hot_high_supply | iload=250u |
+| loop | slow_hot_high_supply | cadd=200p iload=10u |
+| loop | slow_hot_high_supply | cadd=200p iload=100u |
+| loop | slow_hot_high_supply | cadd=200p iload=500u |
+| loop | fast_hot_low_supply | iload=500u |
+| loop | fast_hot_low_supply | boost=1 iload=10u |
+| loop | fast_hot_low_supply | boost=1 iload=100u |
+| loop | fast_hot_low_supply | iload=50u |
+| loop | fast_hot_low_supply | iload=100u |
+| loop | fast_hot_low_supply | cadd=200p iload=100u |
+| loop | fast_hot_low_supply | cadd=200p iload=500u |
 | loop | fast_cold_low_supply | iload=10u |
 | loop | fast_cold_low_supply | iload=500u |
-| loop | fast_cold_low_supply | boost=1 iload=10u |
+| loop | fast_cold_low_supply | boost=1 iload=100u |
+| loop | fast_cold_low_supply | iload=50u |
+| loop | fast_cold_low_supply | iload=100u |
+| loop | fast_cold_low_supply | cadd=200p iload=10u |
+| loop | fast_cold_low_supply | cadd=200p iload=100u |
+| loop | fast_cold_low_supply | cadd=200p iload=500u |
+| loop | fast_cold_high_supply | iload=10u |
+| loop | fast_cold_high_supply | iload=500u |
+| loop | fast_cold_high_supply | boost=1 iload=10u |
+| loop | fast_cold_high_supply | boost=1 iload=100u |
+| loop | fast_cold_high_supply | iload=50u |
+| loop | fast_cold_high_supply | iload=100u |
+| loop | fast_cold_high_supply | iload=250u |
+| loop | fast_cold_high_supply | cadd=200p iload=10u |
+| loop | fast_cold_high_supply | cadd=200p iload=100u |
+| loop | fast_cold_high_supply | cadd=200p iload=500u |
+| loop | slow_transistors_fast_passives | iload=10u |
+| loop | slow_transistors_fast_passives | iload=500u |
+| loop | slow_transistors_fast_passives | boost=1 iload=10u |
+| loop | slow_transistors_fast_passives | boost=1 iload=100u |
+| loop | slow_transistors_fast_passives | iload=50u |
+| loop | slow_transistors_fast_passives | iload=100u |
+| loop | slow_transistors_fast_passives | iload=250u |
+| loop | slow_transistors_fast_passives | cadd=200p iload=10u |
+| loop | slow_transistors_fast_passives | cadd=200p iload=100u |
+| loop | slow_transistors_fast_passives | cadd=200p iload=500u |
+| loop | fast_transistors_slow_passives | iload=500u |
+| loop | fast_transistors_slow_passives | iload=50u |
+| loop | fast_transistors_slow_passives | iload=100u |
+| loop | fast_transistors_slow_passives | cadd=200p iload=100u |
+| loop | fast_transistors_slow_passives | cadd=200p iload=500u |
+| loadstep | slow_cold_high_supply |  |
+| loadstep | slow_hot_high_supply |  |
+| loadstep | fast_cold_low_supply |  |
+| loadstep | fast_cold_high_supply |  |
+| loadstep | slow_transistors_fast_passives |  |
+| loadstep | fast_transistors_slow_passives |  |
+| quiescent | slow_cold_high_supply |  |
+| quiescent | slow_cold_high_supply | iload=100u |
+| quiescent | slow_cold_high_supply | iload=500u |
+| quiescent | slow_hot_low_supply | iload=500u |
+| quiescent | slow_hot_high_supply |  |
+| quiescent | slow_hot_high_supply | iload=100u |
+| quiescent | slow_hot_high_supply | iload=500u |
+| quiescent | fast_hot_low_supply | iload=100u |
+| quiescent | fast_hot_low_supply | iload=500u |
 | quiescent | fast_cold_low_supply |  |
+| quiescent | fast_cold_low_supply | iload=100u |
+| quiescent | fast_cold_low_supply | iload=500u |
+| quiescent | fast_cold_high_supply |  |
+| quiescent | fast_cold_high_supply | iload=100u |
+| quiescent | fast_cold_high_supply | iload=500u |
+| quiescent | slow_transistors_fast_passives |  |
+| quiescent | slow_transistors_fast_passives | iload=100u |
+| quiescent | slow_transistors_fast_passives | iload=500u |
+| quiescent | fast_transistors_slow_passives |  |
+| quiescent | fast_transistors_slow_passives | iload=100u |
+| quiescent | fast_transistors_slow_passives | iload=500u |
 | regulation | slow_cold_high_supply | vdd=1.8 |
+| regulation | slow_cold_high_supply | vdd=3.6 |
+| regulation | slow_hot_low_supply | vdd=3.6 |
+| regulation | slow_hot_high_supply | vdd=3.6 |
+| regulation | fast_hot_low_supply | vdd=3.6 |
 | regulation | fast_cold_low_supply | vdd=1.8 |
+| regulation | fast_cold_low_supply | vdd=3.6 |
+| regulation | fast_cold_high_supply | vdd=3.6 |
+| regulation | slow_transistors_fast_passives | vdd=3.6 |
+| regulation | fast_transistors_slow_passives | vdd=1.8 |
+| regulation | fast_transistors_slow_passives | vdd=3.6 |
 
 ## Rows
 
 | Bench | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 2.931 | V | slow_cold_high_supply | 2.931 | 2.931 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 2.9307 | V | slow_cold_high_supply | 2.9307 | 2.9307 | met on the schematic |
+| shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 2.9306 | V | slow_cold_high_supply | 2.9306 | 2.9306 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 3.0488 | V | slow_cold_high_supply | 3.0488 | 3.0488 | met on the schematic |
 | shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.0257 | V | slow_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.0257 | 3.0257 | met on the schematic |
 | shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.0252 | V | slow_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.0252 | 3.0252 | met on the schematic |
-| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 5.71 | ns | slow_cold_high_supply | 5.71 | 5.71 | met on the schematic |
-| shift_block | shifter current from vin in power-down | at most 20 | 0.33211 | nA | slow_cold_high_supply | 0.33211 | 0.33211 | met on the schematic |
+| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 5.784 | ns | slow_cold_high_supply | 5.784 | 5.784 | met on the schematic |
+| shift_block | shifter current from vin in power-down | at most 20 | 0.3313 | nA | slow_cold_high_supply | 0.3313 | 0.3313 | met on the schematic |
 | shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 1.7971 | V | slow_hot_low_supply | 1.7971 | 1.7971 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 1.8924 | V | slow_hot_low_supply | 1.8924 | 1.8924 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 1.8918 | V | slow_hot_low_supply | 1.8918 | 1.8918 | met on the schematic |
 | shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.0257 | V | slow_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.0257 | 3.0257 | met on the schematic |
 | shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.0252 | V | slow_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.0252 | 3.0252 | met on the schematic |
 | shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 27.755 | ns | slow_hot_low_supply | 27.755 | 27.755 | met on the schematic |
-| shift_block | shifter current from vin in power-down | at most 20 | 0.55735 | nA | slow_hot_low_supply | 0.55735 | 0.55735 | met on the schematic |
+| shift_block | shifter current from vin in power-down | at most 20 | 0.55746 | nA | slow_hot_low_supply | 0.55746 | 0.55746 | met on the schematic |
 | shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 3.0257 | V | slow_hot_high_supply | 3.0257 | 3.0257 | met on the schematic |
 | shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 3.0252 | V | slow_hot_high_supply | 3.0252 | 3.0252 | met on the schematic |
 | shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.0257 | V | slow_hot_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.0257 | 3.0257 | met on the schematic |
 | shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.0252 | V | slow_hot_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.0252 | 3.0252 | met on the schematic |
 | shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 7.605 | ns | slow_hot_high_supply | 7.605 | 7.605 | met on the schematic |
-| shift_block | shifter current from vin in power-down | at most 20 | 3.0147 | nA | slow_hot_high_supply | 3.0147 | 3.0147 | met on the schematic |
+| shift_block | shifter current from vin in power-down | at most 20 | 3.0149 | nA | slow_hot_high_supply | 3.0149 | 3.0149 | met on the schematic |
 | shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 1.83 | V | fast_hot_low_supply | 1.83 | 1.83 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 1.9416 | V | fast_hot_low_supply | 1.9416 | 1.9416 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 1.9415 | V | fast_hot_low_supply | 1.9415 | 1.9415 | met on the schematic |
 | shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1243 | V | fast_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1243 | 3.1243 | met on the schematic |
 | shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1239 | V | fast_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1239 | 3.1239 | met on the schematic |
 | shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 12.532 | ns | fast_hot_low_supply | 12.532 | 12.532 | met on the schematic |
-| shift_block | shifter current from vin in power-down | at most 20 | 1.4396 | nA | fast_hot_low_supply | 1.4396 | 1.4396 | met on the schematic |
+| shift_block | shifter current from vin in power-down | at most 20 | 1.4397 | nA | fast_hot_low_supply | 1.4397 | 1.4397 | met on the schematic |
 | shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 1.8506 | V | fast_cold_low_supply | 1.8506 | 1.8506 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 1.9154 | V | fast_cold_low_supply | 1.9154 | 1.9154 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 1.8673 | V | fast_cold_low_supply | 1.8673 | 1.8673 | met on the schematic |
 | shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1243 | V | fast_cold_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1243 | 3.1243 | met on the schematic |
 | shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1239 | V | fast_cold_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1239 | 3.1239 | met on the schematic |
-| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 10.89 | ns | fast_cold_low_supply | 10.89 | 10.89 | met on the schematic |
-| shift_block | shifter current from vin in power-down | at most 20 | 0.2885 | nA | fast_cold_low_supply | 0.2885 | 0.2885 | met on the schematic |
+| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 10.88 | ns | fast_cold_low_supply | 10.88 | 10.88 | met on the schematic |
+| shift_block | shifter current from vin in power-down | at most 20 | 0.28859 | nA | fast_cold_low_supply | 0.28859 | 0.28859 | met on the schematic |
 | shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 3.0305 | V | fast_cold_high_supply | 3.0305 | 3.0305 | met on the schematic |
 | shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 3.0303 | V | fast_cold_high_supply | 3.0303 | 3.0303 | met on the schematic |
 | shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1243 | V | fast_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.1243 | 3.1243 | met on the schematic |
 | shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1239 | V | fast_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.1239 | 3.1239 | met on the schematic |
-| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 3.495 | ns | fast_cold_high_supply | 3.495 | 3.495 | met on the schematic |
+| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 3.497 | ns | fast_cold_high_supply | 3.497 | 3.497 | met on the schematic |
 | shift_block | shifter current from vin in power-down | at most 20 | 1.2699 | nA | fast_cold_high_supply | 1.2699 | 1.2699 | met on the schematic |
 | shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 3.0262 | V | slow_transistors_fast_passives | 3.0262 | 3.0262 | met on the schematic |
 | shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 3.0257 | V | slow_transistors_fast_passives | 3.0257 | 3.0257 | met on the schematic |
 | shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.0262 | V | slow_transistors_fast_passives temp=85 vdd=3.6 vddl=1.32 | 3.0262 | 3.0262 | met on the schematic |
 | shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.0257 | V | slow_transistors_fast_passives temp=85 vdd=3.6 vddl=1.32 | 3.0257 | 3.0257 | met on the schematic |
-| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 6.917 | ns | slow_transistors_fast_passives | 6.917 | 6.917 | met on the schematic |
-| shift_block | shifter current from vin in power-down | at most 20 | 2.997 | nA | slow_transistors_fast_passives | 2.997 | 2.997 | met on the schematic |
+| shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 6.918 | ns | slow_transistors_fast_passives | 6.918 | 6.918 | met on the schematic |
+| shift_block | shifter current from vin in power-down | at most 20 | 2.9972 | nA | slow_transistors_fast_passives | 2.9972 | 2.9972 | met on the schematic |
 | shift_block | largest gate-source voltage in the shifter and its loads, through power-down, enable and power-down again | at most 3.3 | 1.8182 | V | fast_transistors_slow_passives | 1.8182 | 1.8182 | met on the schematic |
-| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 1.9289 | V | fast_transistors_slow_passives | 1.9289 | 1.9289 | met on the schematic |
+| shift_block | largest gate-drain voltage in the shifter and its loads over the same run | at most 3.3 | 1.9288 | V | fast_transistors_slow_passives | 1.9288 | 1.9288 | met on the schematic |
 | shift_block | largest gate-source voltage in the shifter and its loads at that crossing | at most 3.3 | 3.1234 | V | fast_transistors_slow_passives temp=85 vdd=3.6 vddl=1.32 | 3.1234 | 3.1234 | met on the schematic |
 | shift_block | largest gate-drain voltage in the shifter and its loads at that crossing | at most 3.3 | 3.123 | V | fast_transistors_slow_passives temp=85 vdd=3.6 vddl=1.32 | 3.123 | 3.123 | met on the schematic |
 | shift_block | gl_pd falls after en_hv has risen past vin/2, so the ibias switch closes first | at least 0 | 13.776 | ns | fast_transistors_slow_passives | 13.776 | 13.776 | met on the schematic |
-| shift_block | shifter current from vin in power-down | at most 20 | 1.4482 | nA | fast_transistors_slow_passives | 1.4482 | 1.4482 | met on the schematic |
-| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 5.9387 | us | slow_cold_high_supply | 5.9387 | 5.9387 | met on the schematic |
-| wakeup | enable to ready high, 100 uA load | at most 20 | 13.257 | us | slow_cold_high_supply | 13.257 | 13.257 | met on the schematic |
-| wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2001 | V | slow_cold_high_supply | 1.2001 | 1.2001 | met on the schematic |
-| wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2001 | V | slow_cold_high_supply | 1.2001 | 1.2001 | met on the schematic |
-| wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.2006 | V | slow_cold_high_supply | 1.2006 | 1.2006 | met on the schematic |
-| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 2.9025 | V | slow_cold_high_supply | 2.9025 | 2.9025 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 2.9022 | V | slow_cold_high_supply | 2.9022 | 2.9022 | met on the schematic |
-| wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 2.9954 | V | slow_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 2.9954 | 2.9954 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.1321 | V | slow_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.1321 | 3.1321 | met on the schematic |
-| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 5.8205 | us | slow_hot_low_supply | 5.8205 | 5.8205 | met on the schematic |
-| wakeup | enable to ready high, 100 uA load | at most 20 | 13.259 | us | slow_hot_low_supply | 13.259 | 13.259 | met on the schematic |
-| wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2004 | V | slow_hot_low_supply | 1.2004 | 1.2004 | met on the schematic |
-| wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2004 | V | slow_hot_low_supply | 1.2004 | 1.2004 | met on the schematic |
-| wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.201 | V | slow_hot_low_supply | 1.201 | 1.201 | met on the schematic |
-| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 1.8548 | V | slow_hot_low_supply | 1.8548 | 1.8548 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 1.908 | V | slow_hot_low_supply | 1.908 | 1.908 | met on the schematic |
-| wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 2.9954 | V | slow_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 2.9954 | 2.9954 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.1321 | V | slow_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1321 | 3.1321 | met on the schematic |
-| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 5.5936 | us | slow_hot_high_supply | 5.5936 | 5.5936 | met on the schematic |
-| wakeup | enable to ready high, 100 uA load | at most 20 | 13.259 | us | slow_hot_high_supply | 13.259 | 13.259 | met on the schematic |
-| wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2001 | V | slow_hot_high_supply | 1.2001 | 1.2001 | met on the schematic |
-| wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2001 | V | slow_hot_high_supply | 1.2001 | 1.2001 | met on the schematic |
-| wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.2006 | V | slow_hot_high_supply | 1.2006 | 1.2006 | met on the schematic |
-| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 2.9954 | V | slow_hot_high_supply | 2.9954 | 2.9954 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 3.1321 | V | slow_hot_high_supply | 3.1321 | 3.1321 | met on the schematic |
-| wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 2.9954 | V | slow_hot_high_supply temp=85 vdd=3.6 vddl=1.32 | 2.9954 | 2.9954 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.1321 | V | slow_hot_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.1321 | 3.1321 | met on the schematic |
-| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 4.337 | us | fast_hot_low_supply | 4.337 | 4.337 | met on the schematic |
-| wakeup | enable to ready high, 100 uA load | at most 20 | 13.257 | us | fast_hot_low_supply | 13.257 | 13.257 | met on the schematic |
-| wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2003 | V | fast_hot_low_supply | 1.2003 | 1.2003 | met on the schematic |
-| wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2003 | V | fast_hot_low_supply | 1.2003 | 1.2003 | met on the schematic |
-| wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.201 | V | fast_hot_low_supply | 1.201 | 1.201 | met on the schematic |
-| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 1.8182 | V | fast_hot_low_supply | 1.8182 | 1.8182 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 1.9836 | V | fast_hot_low_supply | 1.9836 | 1.9836 | met on the schematic |
-| wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 3.1077 | V | fast_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1077 | 3.1077 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.1077 | V | fast_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1077 | 3.1077 | met on the schematic |
-| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 4.6055 | us | fast_cold_low_supply | 4.6055 | 4.6055 | met on the schematic |
-| wakeup | enable to ready high, 100 uA load | at most 20 | 13.259 | us | fast_cold_low_supply | 13.259 | 13.259 | met on the schematic |
-| wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2003 | V | fast_cold_low_supply | 1.2003 | 1.2003 | met on the schematic |
-| wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2003 | V | fast_cold_low_supply | 1.2003 | 1.2003 | met on the schematic |
-| wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.2011 | V | fast_cold_low_supply | 1.2011 | 1.2011 | met on the schematic |
-| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 1.8687 | V | fast_cold_low_supply | 1.8687 | 1.8687 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 1.9397 | V | fast_cold_low_supply | 1.9397 | 1.9397 | met on the schematic |
-| wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 3.1077 | V | fast_cold_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1077 | 3.1077 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.1077 | V | fast_cold_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1077 | 3.1077 | met on the schematic |
-| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 4.4 | us | fast_cold_high_supply | 4.4 | 4.4 | met on the schematic |
-| wakeup | enable to ready high, 100 uA load | at most 20 | 13.257 | us | fast_cold_high_supply | 13.257 | 13.257 | met on the schematic |
-| wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2001 | V | fast_cold_high_supply | 1.2001 | 1.2001 | met on the schematic |
-| wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2001 | V | fast_cold_high_supply | 1.2001 | 1.2001 | met on the schematic |
-| wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.2009 | V | fast_cold_high_supply | 1.2009 | 1.2009 | met on the schematic |
-| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 3.0342 | V | fast_cold_high_supply | 3.0342 | 3.0342 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 3.0342 | V | fast_cold_high_supply | 3.0342 | 3.0342 | met on the schematic |
-| wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 3.1077 | V | fast_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.1077 | 3.1077 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.1077 | V | fast_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.1077 | 3.1077 | met on the schematic |
-| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 4.5692 | us | slow_transistors_fast_passives | 4.5692 | 4.5692 | met on the schematic |
-| wakeup | enable to ready high, 100 uA load | at most 20 | 13.258 | us | slow_transistors_fast_passives | 13.258 | 13.258 | met on the schematic |
-| wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2001 | V | slow_transistors_fast_passives | 1.2001 | 1.2001 | met on the schematic |
-| wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2001 | V | slow_transistors_fast_passives | 1.2001 | 1.2001 | met on the schematic |
-| wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.2007 | V | slow_transistors_fast_passives | 1.2007 | 1.2007 | met on the schematic |
-| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 2.9957 | V | slow_transistors_fast_passives | 2.9957 | 2.9957 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 2.9953 | V | slow_transistors_fast_passives | 2.9953 | 2.9953 | met on the schematic |
-| wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 2.9957 | V | slow_transistors_fast_passives temp=85 vdd=3.6 vddl=1.32 | 2.9957 | 2.9957 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 2.9953 | V | slow_transistors_fast_passives temp=85 vdd=3.6 vddl=1.32 | 2.9953 | 2.9953 | met on the schematic |
-| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 5.2799 | us | fast_transistors_slow_passives | 5.2799 | 5.2799 | met on the schematic |
+| shift_block | shifter current from vin in power-down | at most 20 | 1.4483 | nA | fast_transistors_slow_passives | 1.4483 | 1.4483 | met on the schematic |
+| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 10.009 | us | slow_cold_high_supply | 10.009 | 10.009 | met on the schematic |
+| wakeup | enable to ready high, 100 uA load | at most 20 | 13.259 | us | slow_cold_high_supply | 13.259 | 13.259 | met on the schematic |
+| wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.1996 | V | slow_cold_high_supply | 1.1996 | 1.1996 | met on the schematic |
+| wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.1996 | V | slow_cold_high_supply | 1.1996 | 1.1996 | met on the schematic |
+| wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.1996 | V | slow_cold_high_supply | 1.1996 | 1.1996 | met on the schematic |
+| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 3.2197 | V | slow_cold_high_supply | 3.2197 | 3.2197 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 3.2193 | V | slow_cold_high_supply | 3.2193 | 3.2193 | met on the schematic |
+| wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 3.2217 | V | slow_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.2217 | 3.2217 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.2212 | V | slow_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.2212 | 3.2212 | met on the schematic |
+| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 9.2452 | us | slow_hot_low_supply | 9.2452 | 9.2452 | met on the schematic |
+| wakeup | enable to ready high, 100 uA load | at most 20 | 13.258 | us | slow_hot_low_supply | 13.258 | 13.258 | met on the schematic |
+| wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.1998 | V | slow_hot_low_supply | 1.1998 | 1.1998 | met on the schematic |
+| wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.1998 | V | slow_hot_low_supply | 1.1998 | 1.1998 | met on the schematic |
+| wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.2001 | V | slow_hot_low_supply | 1.2001 | 1.2001 | met on the schematic |
+| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 1.8553 | V | slow_hot_low_supply | 1.8553 | 1.8553 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 1.9073 | V | slow_hot_low_supply | 1.9073 | 1.9073 | met on the schematic |
+| wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 3.2217 | V | slow_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.2217 | 3.2217 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.2212 | V | slow_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.2212 | 3.2212 | met on the schematic |
+| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 9.2222 | us | slow_hot_high_supply | 9.2222 | 9.2222 | met on the schematic |
+| wakeup | enable to ready high, 100 uA load | at most 20 | 13.258 | us | slow_hot_high_supply | 13.258 | 13.258 | met on the schematic |
+| wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.1991 | V | slow_hot_high_supply | 1.1991 | 1.1991 | met on the schematic |
+| wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.1991 | V | slow_hot_high_supply | 1.1991 | 1.1991 | met on the schematic |
+| wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.1997 | V | slow_hot_high_supply | 1.1997 | 1.1997 | met on the schematic |
+| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 3.2217 | V | slow_hot_high_supply | 3.2217 | 3.2217 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 3.2212 | V | slow_hot_high_supply | 3.2212 | 3.2212 | met on the schematic |
+| wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 3.2217 | V | slow_hot_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.2217 | 3.2217 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.2212 | V | slow_hot_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.2212 | 3.2212 | met on the schematic |
+| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 6.8394 | us | fast_hot_low_supply | 6.8394 | 6.8394 | met on the schematic |
+| wakeup | enable to ready high, 100 uA load | at most 20 | 13.258 | us | fast_hot_low_supply | 13.258 | 13.258 | met on the schematic |
+| wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2002 | V | fast_hot_low_supply | 1.2002 | 1.2002 | met on the schematic |
+| wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2002 | V | fast_hot_low_supply | 1.2002 | 1.2002 | met on the schematic |
+| wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.2015 | V | fast_hot_low_supply | 1.2015 | 1.2015 | met on the schematic |
+| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 1.8185 | V | fast_hot_low_supply | 1.8185 | 1.8185 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 1.9835 | V | fast_hot_low_supply | 1.9835 | 1.9835 | met on the schematic |
+| wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 3.1953 | V | fast_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1953 | 3.1953 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.195 | V | fast_hot_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.195 | 3.195 | met on the schematic |
+| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 7.2203 | us | fast_cold_low_supply | 7.2203 | 7.2203 | met on the schematic |
+| wakeup | enable to ready high, 100 uA load | at most 20 | 13.258 | us | fast_cold_low_supply | 13.258 | 13.258 | met on the schematic |
+| wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2006 | V | fast_cold_low_supply | 1.2006 | 1.2006 | met on the schematic |
+| wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2006 | V | fast_cold_low_supply | 1.2006 | 1.2006 | met on the schematic |
+| wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.2018 | V | fast_cold_low_supply | 1.2018 | 1.2018 | met on the schematic |
+| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 1.8688 | V | fast_cold_low_supply | 1.8688 | 1.8688 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 1.8748 | V | fast_cold_low_supply | 1.8748 | 1.8748 | met on the schematic |
+| wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 3.1953 | V | fast_cold_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.1953 | 3.1953 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.195 | V | fast_cold_low_supply temp=85 vdd=3.6 vddl=1.32 | 3.195 | 3.195 | met on the schematic |
+| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 7.2528 | us | fast_cold_high_supply | 7.2528 | 7.2528 | met on the schematic |
+| wakeup | enable to ready high, 100 uA load | at most 20 | 13.258 | us | fast_cold_high_supply | 13.258 | 13.258 | met on the schematic |
+| wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2004 | V | fast_cold_high_supply | 1.2004 | 1.2004 | met on the schematic |
+| wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2004 | V | fast_cold_high_supply | 1.2004 | 1.2004 | met on the schematic |
+| wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.2014 | V | fast_cold_high_supply | 1.2014 | 1.2014 | met on the schematic |
+| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 3.1813 | V | fast_cold_high_supply | 3.1813 | 3.1813 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 3.1812 | V | fast_cold_high_supply | 3.1812 | 3.1812 | met on the schematic |
+| wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 3.1953 | V | fast_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.1953 | 3.1953 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.195 | V | fast_cold_high_supply temp=85 vdd=3.6 vddl=1.32 | 3.195 | 3.195 | met on the schematic |
+| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 7.6564 | us | slow_transistors_fast_passives | 7.6564 | 7.6564 | met on the schematic |
+| wakeup | enable to ready high, 100 uA load | at most 20 | 13.259 | us | slow_transistors_fast_passives | 13.259 | 13.259 | met on the schematic |
+| wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.1991 | V | slow_transistors_fast_passives | 1.1991 | 1.1991 | met on the schematic |
+| wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.1991 | V | slow_transistors_fast_passives | 1.1991 | 1.1991 | met on the schematic |
+| wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.2005 | V | slow_transistors_fast_passives | 1.2005 | 1.2005 | met on the schematic |
+| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 3.2183 | V | slow_transistors_fast_passives | 3.2183 | 3.2183 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 3.218 | V | slow_transistors_fast_passives | 3.218 | 3.218 | met on the schematic |
+| wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 3.2183 | V | slow_transistors_fast_passives temp=85 vdd=3.6 vddl=1.32 | 3.2183 | 3.2183 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.218 | V | slow_transistors_fast_passives temp=85 vdd=3.6 vddl=1.32 | 3.218 | 3.218 | met on the schematic |
+| wakeup | enable to Vout within 2% of its final value, 100 uA load | at most 20 | 8.2006 | us | fast_transistors_slow_passives | 8.2006 | 8.2006 | met on the schematic |
 | wakeup | enable to ready high, 100 uA load | at most 20 | 13.258 | us | fast_transistors_slow_passives | 13.258 | 13.258 | met on the schematic |
-| wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2003 | V | fast_transistors_slow_passives | 1.2003 | 1.2003 | met on the schematic |
-| wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2003 | V | fast_transistors_slow_passives | 1.2003 | 1.2003 | met on the schematic |
-| wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.201 | V | fast_transistors_slow_passives | 1.201 | 1.201 | met on the schematic |
-| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 1.8131 | V | fast_transistors_slow_passives | 1.8131 | 1.8131 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 1.9709 | V | fast_transistors_slow_passives | 1.9709 | 1.9709 | met on the schematic |
-| wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 3.1056 | V | fast_transistors_slow_passives temp=85 vdd=3.6 vddl=1.32 | 3.1056 | 3.1056 | met on the schematic |
-| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.1056 | V | fast_transistors_slow_passives temp=85 vdd=3.6 vddl=1.32 | 3.1056 | 3.1056 | met on the schematic |
-| loop | loop broken at the divider, at minimum and full load | at least 45 | 83.188 | deg | slow_cold_high_supply iload=10u | 83.188 | 109.75 | met on the schematic |
-| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 64.291 | deg | slow_cold_high_supply boost=1 iload=10u | 64.291 | 96.097 | met on the schematic |
-| loop | loop broken at the divider, at minimum and full load | at least 45 | 82.216 | deg | slow_hot_low_supply iload=10u | 82.216 | 108.76 | met on the schematic |
-| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 62.518 | deg | slow_hot_low_supply boost=1 iload=10u | 62.518 | 95.285 | met on the schematic |
-| loop | loop broken at the divider, at minimum and full load | at least 45 | 83.009 | deg | slow_hot_high_supply iload=10u | 83.009 | 110.24 | met on the schematic |
-| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 62.1 | deg | slow_hot_high_supply boost=1 iload=10u | 62.1 | 95.647 | met on the schematic |
-| loop | loop broken at the divider, at minimum and full load | at least 45 | 83.067 | deg | fast_hot_low_supply iload=10u | 83.067 | 109.19 | met on the schematic |
-| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 60.164 | deg | fast_hot_low_supply boost=1 iload=10u | 60.164 | 91.722 | met on the schematic |
-| loop | loop broken at the divider, at minimum and full load | at least 45 | 83.017 | deg | fast_cold_low_supply iload=10u | 83.017 | 108.67 | met on the schematic |
-| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 61.993 | deg | fast_cold_low_supply boost=1 iload=10u | 61.993 | 92.193 | met on the schematic |
-| loop | loop broken at the divider, at minimum and full load | at least 45 | 84.145 | deg | fast_cold_high_supply iload=10u | 84.145 | 110.75 | met on the schematic |
-| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 61.925 | deg | fast_cold_high_supply boost=1 iload=10u | 61.925 | 93.043 | met on the schematic |
-| loop | loop broken at the divider, at minimum and full load | at least 45 | 84.519 | deg | slow_transistors_fast_passives iload=10u | 84.519 | 110.88 | met on the schematic |
-| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 60.393 | deg | slow_transistors_fast_passives boost=1 iload=10u | 60.393 | 92.077 | met on the schematic |
-| loop | loop broken at the divider, at minimum and full load | at least 45 | 81.577 | deg | fast_transistors_slow_passives iload=10u | 81.577 | 108.57 | met on the schematic |
-| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 61.377 | deg | fast_transistors_slow_passives boost=1 iload=10u | 61.377 | 94.638 | met on the schematic |
-| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 0.056918 | nA | slow_cold_high_supply | 0.056918 | 0.056918 | met on the schematic |
-| powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 2.7771 | V | slow_cold_high_supply | 2.7771 | 2.7771 | met on the schematic |
-| powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 2.8191 | V | slow_cold_high_supply | 2.8191 | 2.8191 | met on the schematic |
-| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 0.55339 | nA | slow_hot_low_supply | 0.55339 | 0.55339 | met on the schematic |
+| wakeup | Vout after wake-up, whole circuit with sequencer, 100 uA load | at least 1.17, at most 1.23 | 1.2001 | V | fast_transistors_slow_passives | 1.2001 | 1.2001 | met on the schematic |
+| wakeup | the same at every corner | at least 1.17, at most 1.23 | 1.2001 | V | fast_transistors_slow_passives | 1.2001 | 1.2001 | met on the schematic |
+| wakeup | highest vout during wake-up, the top of the 1.2 V domain's logic range | at most 1.32 | 1.2014 | V | fast_transistors_slow_passives | 1.2014 | 1.2014 | met on the schematic |
+| wakeup | largest gate-source voltage of any device during wake-up | at most 3.3 | 1.8135 | V | fast_transistors_slow_passives | 1.8135 | 1.8135 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up | at most 3.3 | 1.9708 | V | fast_transistors_slow_passives | 1.9708 | 1.9708 | met on the schematic |
+| wakeup | largest gate-source voltage of any device during wake-up at that crossing | at most 3.3 | 3.1993 | V | fast_transistors_slow_passives temp=85 vdd=3.6 vddl=1.32 | 3.1993 | 3.1993 | met on the schematic |
+| wakeup | largest gate-drain voltage of any device but the pass device during wake-up at that crossing | at most 3.3 | 3.1989 | V | fast_transistors_slow_passives temp=85 vdd=3.6 vddl=1.32 | 3.1989 | 3.1989 | met on the schematic |
+| loadstep_fast | lowest vout for a 10 to 500 uA load step and back with 100 ns edges, the bottom of the 1.2 V domain's logic range | at least 1.08 | 1.1105 | V | slow_cold_high_supply tedge=100n | 1.1105 | 1.1105 | met on the schematic |
+| loadstep_fast | highest vout over the same step and release | at most 1.32 | 1.2967 | V | slow_cold_high_supply tedge=100n | 1.2967 | 1.2967 | met on the schematic |
+| loadstep_fast | from the end of each edge until vout stays within 1 % of its final value, the longer of the two | at most 5 | 1.355 | us | slow_cold_high_supply tedge=100n | 1.355 | 1.355 | met on the schematic |
+| loadstep_fast | least v(x) - v(vout) over the step, within the knee of MRC | at least -0.35 | -0.1553 | V | slow_cold_high_supply tedge=100n | -0.1553 | -0.1553 | met on the schematic |
+| loadstep_fast | lowest vout for the same step with 10 ns edges | at least 1.08 | 1.0709 | V | slow_cold_high_supply tedge=10n | 1.0709 | 1.0709 | missed on the schematic (stretch) |
+| loadstep_fast | highest vout for the same step with 10 ns edges | at most 1.32 | 1.3095 | V | slow_cold_high_supply tedge=10n | 1.3095 | 1.3095 | met on the schematic (stretch) |
+| loadstep_fast | lowest vout for a 10 to 500 uA load step and back with 100 ns edges, the bottom of the 1.2 V domain's logic range | at least 1.08 | 1.0739 | V | slow_hot_low_supply tedge=100n | 1.0739 | 1.0739 | missed on the schematic |
+| loadstep_fast | highest vout over the same step and release | at most 1.32 | 1.3382 | V | slow_hot_low_supply tedge=100n | 1.3382 | 1.3382 | missed on the schematic |
+| loadstep_fast | from the end of each edge until vout stays within 1 % of its final value, the longer of the two | at most 5 | 1.5226 | us | slow_hot_low_supply tedge=100n | 1.5226 | 1.5226 | met on the schematic |
+| loadstep_fast | least v(x) - v(vout) over the step, within the knee of MRC | at least -0.35 | -0.1998 | V | slow_hot_low_supply tedge=100n | -0.1998 | -0.1998 | met on the schematic |
+| loadstep_fast | lowest vout for the same step with 10 ns edges | at least 1.08 | 1.0236 | V | slow_hot_low_supply tedge=10n | 1.0236 | 1.0236 | missed on the schematic (stretch) |
+| loadstep_fast | highest vout for the same step with 10 ns edges | at most 1.32 | 1.3518 | V | slow_hot_low_supply tedge=10n | 1.3518 | 1.3518 | missed on the schematic (stretch) |
+| loadstep_fast | lowest vout for a 10 to 500 uA load step and back with 100 ns edges, the bottom of the 1.2 V domain's logic range | at least 1.08 | 1.0841 | V | slow_hot_high_supply tedge=100n | 1.0841 | 1.0841 | met on the schematic |
+| loadstep_fast | highest vout over the same step and release | at most 1.32 | 1.3235 | V | slow_hot_high_supply tedge=100n | 1.3235 | 1.3235 | missed on the schematic |
+| loadstep_fast | from the end of each edge until vout stays within 1 % of its final value, the longer of the two | at most 5 | 1.835 | us | slow_hot_high_supply tedge=100n | 1.835 | 1.835 | met on the schematic |
+| loadstep_fast | least v(x) - v(vout) over the step, within the knee of MRC | at least -0.35 | -0.212 | V | slow_hot_high_supply tedge=100n | -0.212 | -0.212 | met on the schematic |
+| loadstep_fast | lowest vout for the same step with 10 ns edges | at least 1.08 | 1.0306 | V | slow_hot_high_supply tedge=10n | 1.0306 | 1.0306 | missed on the schematic (stretch) |
+| loadstep_fast | highest vout for the same step with 10 ns edges | at most 1.32 | 1.3374 | V | slow_hot_high_supply tedge=10n | 1.3374 | 1.3374 | missed on the schematic (stretch) |
+| loadstep_fast | lowest vout for a 10 to 500 uA load step and back with 100 ns edges, the bottom of the 1.2 V domain's logic range | at least 1.08 | 1.0834 | V | fast_hot_low_supply tedge=100n | 1.0834 | 1.0834 | met on the schematic |
+| loadstep_fast | highest vout over the same step and release | at most 1.32 | 1.3285 | V | fast_hot_low_supply tedge=100n | 1.3285 | 1.3285 | missed on the schematic |
+| loadstep_fast | from the end of each edge until vout stays within 1 % of its final value, the longer of the two | at most 5 | 1.1427 | us | fast_hot_low_supply tedge=100n | 1.1427 | 1.1427 | met on the schematic |
+| loadstep_fast | least v(x) - v(vout) over the step, within the knee of MRC | at least -0.35 | -0.1769 | V | fast_hot_low_supply tedge=100n | -0.1769 | -0.1769 | met on the schematic |
+| loadstep_fast | lowest vout for the same step with 10 ns edges | at least 1.08 | 1.0219 | V | fast_hot_low_supply tedge=10n | 1.0219 | 1.0219 | missed on the schematic (stretch) |
+| loadstep_fast | highest vout for the same step with 10 ns edges | at most 1.32 | 1.3469 | V | fast_hot_low_supply tedge=10n | 1.3469 | 1.3469 | missed on the schematic (stretch) |
+| loadstep_fast | lowest vout for a 10 to 500 uA load step and back with 100 ns edges, the bottom of the 1.2 V domain's logic range | at least 1.08 | 1.1085 | V | fast_cold_low_supply tedge=100n | 1.1085 | 1.1085 | met on the schematic |
+| loadstep_fast | highest vout over the same step and release | at most 1.32 | 1.2992 | V | fast_cold_low_supply tedge=100n | 1.2992 | 1.2992 | met on the schematic |
+| loadstep_fast | from the end of each edge until vout stays within 1 % of its final value, the longer of the two | at most 5 | 0.7911 | us | fast_cold_low_supply tedge=100n | 0.7911 | 0.7911 | met on the schematic |
+| loadstep_fast | least v(x) - v(vout) over the step, within the knee of MRC | at least -0.35 | -0.136 | V | fast_cold_low_supply tedge=100n | -0.136 | -0.136 | met on the schematic |
+| loadstep_fast | lowest vout for the same step with 10 ns edges | at least 1.08 | 1.0604 | V | fast_cold_low_supply tedge=10n | 1.0604 | 1.0604 | missed on the schematic (stretch) |
+| loadstep_fast | highest vout for the same step with 10 ns edges | at most 1.32 | 1.3179 | V | fast_cold_low_supply tedge=10n | 1.3179 | 1.3179 | met on the schematic (stretch) |
+| loadstep_fast | lowest vout for a 10 to 500 uA load step and back with 100 ns edges, the bottom of the 1.2 V domain's logic range | at least 1.08 | 1.1159 | V | fast_cold_high_supply tedge=100n | 1.1159 | 1.1159 | met on the schematic |
+| loadstep_fast | highest vout over the same step and release | at most 1.32 | 1.2928 | V | fast_cold_high_supply tedge=100n | 1.2928 | 1.2928 | met on the schematic |
+| loadstep_fast | from the end of each edge until vout stays within 1 % of its final value, the longer of the two | at most 5 | 1.045 | us | fast_cold_high_supply tedge=100n | 1.045 | 1.045 | met on the schematic |
+| loadstep_fast | least v(x) - v(vout) over the step, within the knee of MRC | at least -0.35 | -0.1348 | V | fast_cold_high_supply tedge=100n | -0.1348 | -0.1348 | met on the schematic |
+| loadstep_fast | lowest vout for the same step with 10 ns edges | at least 1.08 | 1.0714 | V | fast_cold_high_supply tedge=10n | 1.0714 | 1.0714 | missed on the schematic (stretch) |
+| loadstep_fast | highest vout for the same step with 10 ns edges | at most 1.32 | 1.3066 | V | fast_cold_high_supply tedge=10n | 1.3066 | 1.3066 | met on the schematic (stretch) |
+| loadstep_fast | lowest vout for a 10 to 500 uA load step and back with 100 ns edges, the bottom of the 1.2 V domain's logic range | at least 1.08 | 1.0823 | V | slow_transistors_fast_passives tedge=100n | 1.0823 | 1.0823 | met on the schematic |
+| loadstep_fast | highest vout over the same step and release | at most 1.32 | 1.3231 | V | slow_transistors_fast_passives tedge=100n | 1.3231 | 1.3231 | missed on the schematic |
+| loadstep_fast | from the end of each edge until vout stays within 1 % of its final value, the longer of the two | at most 5 | 1.455 | us | slow_transistors_fast_passives tedge=100n | 1.455 | 1.455 | met on the schematic |
+| loadstep_fast | least v(x) - v(vout) over the step, within the knee of MRC | at least -0.35 | -0.1978 | V | slow_transistors_fast_passives tedge=100n | -0.1978 | -0.1978 | met on the schematic |
+| loadstep_fast | lowest vout for the same step with 10 ns edges | at least 1.08 | 1.0204 | V | slow_transistors_fast_passives tedge=10n | 1.0204 | 1.0204 | missed on the schematic (stretch) |
+| loadstep_fast | highest vout for the same step with 10 ns edges | at most 1.32 | 1.3437 | V | slow_transistors_fast_passives tedge=10n | 1.3437 | 1.3437 | missed on the schematic (stretch) |
+| loadstep_fast | lowest vout for a 10 to 500 uA load step and back with 100 ns edges, the bottom of the 1.2 V domain's logic range | at least 1.08 | 1.0827 | V | fast_transistors_slow_passives tedge=100n | 1.0827 | 1.0827 | met on the schematic |
+| loadstep_fast | highest vout over the same step and release | at most 1.32 | 1.3288 | V | fast_transistors_slow_passives tedge=100n | 1.3288 | 1.3288 | missed on the schematic |
+| loadstep_fast | from the end of each edge until vout stays within 1 % of its final value, the longer of the two | at most 5 | 1.4929 | us | fast_transistors_slow_passives tedge=100n | 1.4929 | 1.4929 | met on the schematic |
+| loadstep_fast | least v(x) - v(vout) over the step, within the knee of MRC | at least -0.35 | -0.1914 | V | fast_transistors_slow_passives tedge=100n | -0.1914 | -0.1914 | met on the schematic |
+| loadstep_fast | lowest vout for the same step with 10 ns edges | at least 1.08 | 1.0322 | V | fast_transistors_slow_passives tedge=10n | 1.0322 | 1.0322 | missed on the schematic (stretch) |
+| loadstep_fast | highest vout for the same step with 10 ns edges | at most 1.32 | 1.3416 | V | fast_transistors_slow_passives tedge=10n | 1.3416 | 1.3416 | missed on the schematic (stretch) |
+| loop | loop broken at the divider, at minimum and full load | at least 45 | 89.662 | deg | slow_cold_high_supply iload=10u | 89.662 | 96.381 | met on the schematic |
+| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 |  | deg |  |  |  | not measured |
+| loop | loop between the locked light and full loads, where the adaptive tail and replica sink are in between | at least 45 | 100.58 | deg | slow_cold_high_supply iload=50u | 100.58 | 106.65 | met on the schematic |
+| loop | loop with 200 pF of the supplied domain's own capacitance on vout | at least 45 | 66.031 | deg | slow_cold_high_supply cadd=200p iload=10u | 66.031 | 93.813 | met on the schematic |
+| loop | loop broken at the divider, at minimum and full load | at least 45 | 93.866 | deg | slow_hot_low_supply iload=10u | 93.866 | 103.62 | met on the schematic |
+| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 72.815 | deg | slow_hot_low_supply boost=1 iload=10u | 72.815 | 96.893 | met on the schematic |
+| loop | loop between the locked light and full loads, where the adaptive tail and replica sink are in between | at least 45 | 107.1 | deg | slow_hot_low_supply iload=250u | 107.1 | 110.66 | met on the schematic |
+| loop | loop with 200 pF of the supplied domain's own capacitance on vout | at least 45 | 65.691 | deg | slow_hot_low_supply cadd=200p iload=10u | 65.691 | 94.62 | met on the schematic |
+| loop | loop broken at the divider, at minimum and full load | at least 45 | 91.674 | deg | slow_hot_high_supply iload=10u | 91.674 | 98.281 | met on the schematic |
+| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 77.603 | deg | slow_hot_high_supply boost=1 iload=10u | 77.603 | 101.94 | met on the schematic |
+| loop | loop between the locked light and full loads, where the adaptive tail and replica sink are in between | at least 45 | 104.42 | deg | slow_hot_high_supply iload=50u | 104.42 | 114.37 | met on the schematic |
+| loop | loop with 200 pF of the supplied domain's own capacitance on vout | at least 45 | 66.436 | deg | slow_hot_high_supply cadd=200p iload=10u | 66.436 | 98.381 | met on the schematic |
+| loop | loop broken at the divider, at minimum and full load | at least 45 | 92.592 | deg | fast_hot_low_supply iload=10u | 92.592 | 102.66 | met on the schematic |
+| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 74.601 | deg | fast_hot_low_supply boost=1 iload=10u | 74.601 | 96.778 | met on the schematic |
+| loop | loop between the locked light and full loads, where the adaptive tail and replica sink are in between | at least 45 | 106.04 | deg | fast_hot_low_supply iload=50u | 106.04 | 110.36 | met on the schematic |
+| loop | loop with 200 pF of the supplied domain's own capacitance on vout | at least 45 | 63.146 | deg | fast_hot_low_supply cadd=200p iload=10u | 63.146 | 92.781 | met on the schematic |
+| loop | loop broken at the divider, at minimum and full load | at least 45 | 88.128 | deg | fast_cold_low_supply iload=500u | 88.128 | 91.325 | met on the schematic |
+| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 75.986 | deg | fast_cold_low_supply boost=1 iload=10u | 75.986 | 94.562 | met on the schematic |
+| loop | loop between the locked light and full loads, where the adaptive tail and replica sink are in between | at least 45 | 100.42 | deg | fast_cold_low_supply iload=250u | 100.42 | 106.13 | met on the schematic |
+| loop | loop with 200 pF of the supplied domain's own capacitance on vout | at least 45 | 62.772 | deg | fast_cold_low_supply cadd=200p iload=10u | 62.772 | 89.315 | met on the schematic |
+| loop | loop broken at the divider, at minimum and full load | at least 45 | 87.985 | deg | fast_cold_high_supply iload=10u | 87.985 | 98.412 | met on the schematic |
+| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 75.697 | deg | fast_cold_high_supply boost=1 iload=10u | 75.697 | 93.643 | met on the schematic |
+| loop | loop between the locked light and full loads, where the adaptive tail and replica sink are in between | at least 45 | 98.048 | deg | fast_cold_high_supply iload=50u | 98.048 | 100.86 | met on the schematic |
+| loop | loop with 200 pF of the supplied domain's own capacitance on vout | at least 45 | 62.784 | deg | fast_cold_high_supply cadd=200p iload=10u | 62.784 | 88.375 | met on the schematic |
+| loop | loop broken at the divider, at minimum and full load | at least 45 | 92.649 | deg | slow_transistors_fast_passives iload=10u | 92.649 | 97.87 | met on the schematic |
+| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 76.669 | deg | slow_transistors_fast_passives boost=1 iload=10u | 76.669 | 100.38 | met on the schematic |
+| loop | loop between the locked light and full loads, where the adaptive tail and replica sink are in between | at least 45 | 105.07 | deg | slow_transistors_fast_passives iload=50u | 105.07 | 117.14 | met on the schematic |
+| loop | loop with 200 pF of the supplied domain's own capacitance on vout | at least 45 | 64.219 | deg | slow_transistors_fast_passives cadd=200p iload=10u | 64.219 | 96.818 | met on the schematic |
+| loop | loop broken at the divider, at minimum and full load | at least 45 | 91.56 | deg | fast_transistors_slow_passives iload=10u | 91.56 | 98.1 | met on the schematic |
+| loop | loop with the wake-up boost held on, at 10 and 100 uA load | at least 45 | 75.341 | deg | fast_transistors_slow_passives boost=1 iload=10u | 75.341 | 97.813 | met on the schematic |
+| loop | loop between the locked light and full loads, where the adaptive tail and replica sink are in between | at least 45 | 105.13 | deg | fast_transistors_slow_passives iload=250u | 105.13 | 108.88 | met on the schematic |
+| loop | loop with 200 pF of the supplied domain's own capacitance on vout | at least 45 | 65.382 | deg | fast_transistors_slow_passives cadd=200p iload=10u | 65.382 | 94.689 | met on the schematic |
+| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 0.057819 | nA | slow_cold_high_supply | 0.057819 | 0.057819 | met on the schematic |
+| powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 2.7758 | V | slow_cold_high_supply | 2.7758 | 2.7758 | met on the schematic |
+| powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 3.0403 | V | slow_cold_high_supply | 3.0403 | 3.0403 | met on the schematic |
+| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 0.58464 | nA | slow_hot_low_supply | 0.58464 | 0.58464 | met on the schematic |
 | powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 1.6901 | V | slow_hot_low_supply | 1.6901 | 1.6901 | met on the schematic |
 | powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 1.6901 | V | slow_hot_low_supply | 1.6901 | 1.6901 | met on the schematic |
-| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 3.4603 | nA | slow_hot_high_supply | 3.4603 | 3.4603 | met on the schematic |
-| powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 2.8458 | V | slow_hot_high_supply | 2.8458 | 2.8458 | met on the schematic |
-| powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 3.1228 | V | slow_hot_high_supply | 3.1228 | 3.1228 | met on the schematic |
-| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 4.1284 | nA | fast_hot_low_supply | 4.1284 | 4.1284 | met on the schematic |
+| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 3.7575 | nA | slow_hot_high_supply | 3.7575 | 3.7575 | met on the schematic |
+| powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 2.8711 | V | slow_hot_high_supply | 2.8711 | 2.8711 | met on the schematic |
+| powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 2.923 | V | slow_hot_high_supply | 2.923 | 2.923 | met on the schematic |
+| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 4.3831 | nA | fast_hot_low_supply | 4.3831 | 4.3831 | met on the schematic |
 | powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 1.6787 | V | fast_hot_low_supply | 1.6787 | 1.6787 | met on the schematic |
-| powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 1.6927 | V | fast_hot_low_supply | 1.6927 | 1.6927 | met on the schematic |
-| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 0.023032 | nA | fast_cold_low_supply | 0.023032 | 0.023032 | met on the schematic |
+| powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 1.6926 | V | fast_hot_low_supply | 1.6926 | 1.6926 | met on the schematic |
+| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 0.023525 | nA | fast_cold_low_supply | 0.023525 | 0.023525 | met on the schematic |
 | powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 1.7717 | V | fast_cold_low_supply | 1.7717 | 1.7717 | met on the schematic |
 | powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 1.7717 | V | fast_cold_low_supply | 1.7717 | 1.7717 | met on the schematic |
-| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 1.921 | nA | fast_cold_high_supply | 1.921 | 1.921 | met on the schematic |
-| powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 2.896 | V | fast_cold_high_supply | 2.896 | 2.896 | met on the schematic |
-| powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 2.9259 | V | fast_cold_high_supply | 2.9259 | 2.9259 | met on the schematic |
-| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 3.0965 | nA | slow_transistors_fast_passives | 3.0965 | 3.0965 | met on the schematic |
+| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 1.9286 | nA | fast_cold_high_supply | 1.9286 | 1.9286 | met on the schematic |
+| powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 2.8942 | V | fast_cold_high_supply | 2.8942 | 2.8942 | met on the schematic |
+| powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 2.9202 | V | fast_cold_high_supply | 2.9202 | 2.9202 | met on the schematic |
+| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 3.7599 | nA | slow_transistors_fast_passives | 3.7599 | 3.7599 | met on the schematic |
 | powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 2.8711 | V | slow_transistors_fast_passives | 2.8711 | 2.8711 | met on the schematic |
-| powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 2.8711 | V | slow_transistors_fast_passives | 2.8711 | 2.8711 | met on the schematic |
-| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 4.1284 | nA | fast_transistors_slow_passives | 4.1284 | 4.1284 | met on the schematic |
+| powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 2.923 | V | slow_transistors_fast_passives | 2.923 | 2.923 | met on the schematic |
+| powerdown | input current in power-down, pass gate at the input rail, output discharged | at most 200 | 4.383 | nA | fast_transistors_slow_passives | 4.383 | 4.383 | met on the schematic |
 | powerdown | largest gate-source voltage of any device in power-down | at most 3.3 | 1.6787 | V | fast_transistors_slow_passives | 1.6787 | 1.6787 | met on the schematic |
-| powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 1.6926 | V | fast_transistors_slow_passives | 1.6926 | 1.6926 | met on the schematic |
-| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.028917 | V | slow_cold_high_supply | 0.028917 | 0.028917 | met on the schematic |
+| powerdown | largest gate-drain voltage of any device but the pass device in power-down | at most 3.3 | 1.6925 | V | fast_transistors_slow_passives | 1.6925 | 1.6925 | met on the schematic |
+| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.035847 | V | slow_cold_high_supply | 0.035847 | 0.035847 | met on the schematic |
 | vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 3.0218 | V | slow_cold_high_supply | 3.0218 | 3.0218 | met on the schematic |
 | vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 3.0942 | V | slow_cold_high_supply | 3.0942 | 3.0942 | met on the schematic |
-| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.029482 | V | slow_hot_low_supply | 0.029482 | 0.029482 | met on the schematic |
+| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.033983 | V | slow_hot_low_supply | 0.033983 | 0.033983 | met on the schematic |
 | vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 1.5211 | V | slow_hot_low_supply | 1.5211 | 1.5211 | met on the schematic |
 | vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 1.7048 | V | slow_hot_low_supply | 1.7048 | 1.7048 | met on the schematic |
-| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.062867 | V | slow_hot_high_supply | 0.062867 | 0.062867 | met on the schematic |
+| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.07028 | V | slow_hot_high_supply | 0.07028 | 0.07028 | met on the schematic |
 | vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 3.0221 | V | slow_hot_high_supply | 3.0221 | 3.0221 | met on the schematic |
 | vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 3.0221 | V | slow_hot_high_supply | 3.0221 | 3.0221 | met on the schematic |
-| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.022999 | V | fast_hot_low_supply | 0.022999 | 0.022999 | met on the schematic |
+| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.02711 | V | fast_hot_low_supply | 0.02711 | 0.02711 | met on the schematic |
 | vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 1.4947 | V | fast_hot_low_supply | 1.4947 | 1.4947 | met on the schematic |
 | vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 1.7012 | V | fast_hot_low_supply | 1.7012 | 1.7012 | met on the schematic |
-| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.01541 | V | fast_cold_low_supply | 0.01541 | 0.01541 | met on the schematic |
+| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.021669 | V | fast_cold_low_supply | 0.021669 | 0.021669 | met on the schematic |
 | vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 1.464 | V | fast_cold_low_supply | 1.464 | 1.464 | met on the schematic |
 | vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 1.6947 | V | fast_cold_low_supply | 1.6947 | 1.6947 | met on the schematic |
-| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.036549 | V | fast_cold_high_supply | 0.036549 | 0.036549 | met on the schematic |
+| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.04339 | V | fast_cold_high_supply | 0.04339 | 0.04339 | met on the schematic |
 | vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 2.9105 | V | fast_cold_high_supply | 2.9105 | 2.9105 | met on the schematic |
 | vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 2.9105 | V | fast_cold_high_supply | 2.9105 | 2.9105 | met on the schematic |
-| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.076297 | V | slow_transistors_fast_passives | 0.076297 | 0.076297 | met on the schematic |
+| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.083804 | V | slow_transistors_fast_passives | 0.083804 | 0.083804 | met on the schematic |
 | vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 2.9477 | V | slow_transistors_fast_passives | 2.9477 | 2.9477 | met on the schematic |
 | vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 2.9477 | V | slow_transistors_fast_passives | 2.9477 | 2.9477 | met on the schematic |
-| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.019087 | V | fast_transistors_slow_passives | 0.019087 | 0.019087 | met on the schematic |
+| vin_first | vout stays discharged while vin rises with vddl and pd at 0 V | at most 0.1 | 0.023222 | V | fast_transistors_slow_passives | 0.023222 | 0.023222 | met on the schematic |
 | vin_first | largest gate-source voltage of any device while vin rises first | at most 3.3 | 1.531 | V | fast_transistors_slow_passives | 1.531 | 1.531 | met on the schematic |
 | vin_first | largest gate-drain voltage of any device but the pass device while vin rises first | at most 3.3 | 1.7059 | V | fast_transistors_slow_passives | 1.7059 | 1.7059 | met on the schematic |
-| loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 38.293 | mV | slow_cold_high_supply | 38.293 | 38.293 | met on the schematic |
-| loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 59.274 | mV | slow_hot_low_supply | 59.274 | 59.274 | met on the schematic |
-| loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 58.267 | mV | slow_hot_high_supply | 58.267 | 58.267 | met on the schematic |
-| loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 50.752 | mV | fast_hot_low_supply | 50.752 | 50.752 | met on the schematic |
-| loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 33.353 | mV | fast_cold_low_supply | 33.353 | 33.353 | met on the schematic |
-| loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 32.388 | mV | fast_cold_high_supply | 32.388 | 32.388 | met on the schematic |
-| loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 52.006 | mV | slow_transistors_fast_passives | 52.006 | 52.006 | met on the schematic |
-| loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 56.846 | mV | fast_transistors_slow_passives | 56.846 | 56.846 | met on the schematic |
-| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.0869 | uA | slow_cold_high_supply | 4.0869 | 4.0869 | met on the schematic |
-| quiescent | stretch goal for quiescent current | at most 5 | 4.0869 | uA | slow_cold_high_supply | 4.0869 | 4.0869 | met on the schematic (stretch) |
-| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.3579 | uA | slow_hot_low_supply | 4.3579 | 4.3579 | met on the schematic |
-| quiescent | stretch goal for quiescent current | at most 5 | 4.3579 | uA | slow_hot_low_supply | 4.3579 | 4.3579 | met on the schematic (stretch) |
-| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.361 | uA | slow_hot_high_supply | 4.361 | 4.361 | met on the schematic |
-| quiescent | stretch goal for quiescent current | at most 5 | 4.361 | uA | slow_hot_high_supply | 4.361 | 4.361 | met on the schematic (stretch) |
-| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 5.0078 | uA | fast_hot_low_supply | 5.0078 | 5.0078 | met on the schematic |
-| quiescent | stretch goal for quiescent current | at most 5 | 5.0078 | uA | fast_hot_low_supply | 5.0078 | 5.0078 | missed on the schematic (stretch) |
-| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.6194 | uA | fast_cold_low_supply | 4.6194 | 4.6194 | met on the schematic |
-| quiescent | stretch goal for quiescent current | at most 5 | 4.6194 | uA | fast_cold_low_supply | 4.6194 | 4.6194 | met on the schematic (stretch) |
-| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.6213 | uA | fast_cold_high_supply | 4.6213 | 4.6213 | met on the schematic |
-| quiescent | stretch goal for quiescent current | at most 5 | 4.6213 | uA | fast_cold_high_supply | 4.6213 | 4.6213 | met on the schematic (stretch) |
-| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.9718 | uA | slow_transistors_fast_passives | 4.9718 | 4.9718 | met on the schematic |
-| quiescent | stretch goal for quiescent current | at most 5 | 4.9718 | uA | slow_transistors_fast_passives | 4.9718 | 4.9718 | met on the schematic (stretch) |
-| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.3968 | uA | fast_transistors_slow_passives | 4.3968 | 4.3968 | met on the schematic |
-| quiescent | stretch goal for quiescent current | at most 5 | 4.3968 | uA | fast_transistors_slow_passives | 4.3968 | 4.3968 | met on the schematic (stretch) |
-| regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.035763 | % | slow_cold_high_supply vdd=1.8 | 0.0060458 | 0.035763 | met on the schematic |
-| regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.037809 | % | slow_hot_low_supply vdd=1.8 | 0.011619 | 0.037809 | met on the schematic |
-| regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.037809 | % | slow_hot_high_supply vdd=1.8 | 0.011619 | 0.037809 | met on the schematic |
-| regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.034348 | % | fast_hot_low_supply vdd=1.8 | 0.014448 | 0.034348 | met on the schematic |
-| regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.029714 | % | fast_cold_low_supply vdd=1.8 | 0.0070814 | 0.029714 | met on the schematic |
-| regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.029567 | % | fast_cold_high_supply vdd=1.8 | 0.0070814 | 0.029567 | met on the schematic |
-| regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.037699 | % | slow_transistors_fast_passives vdd=1.8 | 0.01151 | 0.037699 | met on the schematic |
-| regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.034509 | % | fast_transistors_slow_passives vdd=1.8 | 0.014612 | 0.034509 | met on the schematic |
+| loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 30.409 | mV | slow_cold_high_supply | 30.409 | 30.409 | met on the schematic |
+| loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 46.451 | mV | slow_hot_low_supply | 46.451 | 46.451 | met on the schematic |
+| loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 44.816 | mV | slow_hot_high_supply | 44.816 | 44.816 | met on the schematic |
+| loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 39.571 | mV | fast_hot_low_supply | 39.571 | 39.571 | met on the schematic |
+| loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 26.619 | mV | fast_cold_low_supply | 26.619 | 26.619 | met on the schematic |
+| loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 26.399 | mV | fast_cold_high_supply | 26.399 | 26.399 | met on the schematic |
+| loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 40.5 | mV | slow_transistors_fast_passives | 40.5 | 40.5 | met on the schematic |
+| loadstep | 10 to 500 uA load step with 5 us edges | at most 200 | 43.656 | mV | fast_transistors_slow_passives | 43.656 | 43.656 | met on the schematic |
+| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.3733 | uA | slow_cold_high_supply | 4.3733 | 4.3733 | met on the schematic |
+| quiescent | stretch goal for quiescent current | at most 5 | 4.3733 | uA | slow_cold_high_supply | 4.3733 | 4.3733 | met on the schematic (stretch) |
+| quiescent | input current less the load at 100 uA, a current efficiency of 90 % or better | at most 10 | 6.2358 | uA | slow_cold_high_supply iload=100u | 6.2358 | 6.2358 | met on the schematic |
+| quiescent | input current less the load at 500 uA, a current efficiency of 95 % or better | at most 25 | 15.212 | uA | slow_cold_high_supply iload=500u | 15.212 | 15.212 | met on the schematic |
+| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.5422 | uA | slow_hot_low_supply | 4.5422 | 4.5422 | met on the schematic |
+| quiescent | stretch goal for quiescent current | at most 5 | 4.5422 | uA | slow_hot_low_supply | 4.5422 | 4.5422 | met on the schematic (stretch) |
+| quiescent | input current less the load at 100 uA, a current efficiency of 90 % or better | at most 10 | 6.7114 | uA | slow_hot_low_supply iload=100u | 6.7114 | 6.7114 | met on the schematic |
+| quiescent | input current less the load at 500 uA, a current efficiency of 95 % or better | at most 25 | 16.294 | uA | slow_hot_low_supply iload=500u | 16.294 | 16.294 | met on the schematic |
+| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.6219 | uA | slow_hot_high_supply | 4.6219 | 4.6219 | met on the schematic |
+| quiescent | stretch goal for quiescent current | at most 5 | 4.6219 | uA | slow_hot_high_supply | 4.6219 | 4.6219 | met on the schematic (stretch) |
+| quiescent | input current less the load at 100 uA, a current efficiency of 90 % or better | at most 10 | 6.5532 | uA | slow_hot_high_supply iload=100u | 6.5532 | 6.5532 | met on the schematic |
+| quiescent | input current less the load at 500 uA, a current efficiency of 95 % or better | at most 25 | 15.666 | uA | slow_hot_high_supply iload=500u | 15.666 | 15.666 | met on the schematic |
+| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 5.2518 | uA | fast_hot_low_supply | 5.2518 | 5.2518 | met on the schematic |
+| quiescent | stretch goal for quiescent current | at most 5 | 5.2518 | uA | fast_hot_low_supply | 5.2518 | 5.2518 | missed on the schematic (stretch) |
+| quiescent | input current less the load at 100 uA, a current efficiency of 90 % or better | at most 10 | 7.8507 | uA | fast_hot_low_supply iload=100u | 7.8507 | 7.8507 | met on the schematic |
+| quiescent | input current less the load at 500 uA, a current efficiency of 95 % or better | at most 25 | 18.524 | uA | fast_hot_low_supply iload=500u | 18.524 | 18.524 | met on the schematic |
+| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.8578 | uA | fast_cold_low_supply | 4.8578 | 4.8578 | met on the schematic |
+| quiescent | stretch goal for quiescent current | at most 5 | 4.8578 | uA | fast_cold_low_supply | 4.8578 | 4.8578 | met on the schematic (stretch) |
+| quiescent | input current less the load at 100 uA, a current efficiency of 90 % or better | at most 10 | 7.5207 | uA | fast_cold_low_supply iload=100u | 7.5207 | 7.5207 | met on the schematic |
+| quiescent | input current less the load at 500 uA, a current efficiency of 95 % or better | at most 25 | 18.397 | uA | fast_cold_low_supply iload=500u | 18.397 | 18.397 | met on the schematic |
+| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 5.1055 | uA | fast_cold_high_supply | 5.1055 | 5.1055 | met on the schematic |
+| quiescent | stretch goal for quiescent current | at most 5 | 5.1055 | uA | fast_cold_high_supply | 5.1055 | 5.1055 | missed on the schematic (stretch) |
+| quiescent | input current less the load at 100 uA, a current efficiency of 90 % or better | at most 10 | 7.4539 | uA | fast_cold_high_supply iload=100u | 7.4539 | 7.4539 | met on the schematic |
+| quiescent | input current less the load at 500 uA, a current efficiency of 95 % or better | at most 25 | 17.815 | uA | fast_cold_high_supply iload=500u | 17.815 | 17.815 | met on the schematic |
+| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 5.2336 | uA | slow_transistors_fast_passives | 5.2336 | 5.2336 | met on the schematic |
+| quiescent | stretch goal for quiescent current | at most 5 | 5.2336 | uA | slow_transistors_fast_passives | 5.2336 | 5.2336 | missed on the schematic (stretch) |
+| quiescent | input current less the load at 100 uA, a current efficiency of 90 % or better | at most 10 | 7.1787 | uA | slow_transistors_fast_passives iload=100u | 7.1787 | 7.1787 | met on the schematic |
+| quiescent | input current less the load at 500 uA, a current efficiency of 95 % or better | at most 25 | 16.29 | uA | slow_transistors_fast_passives iload=500u | 16.29 | 16.29 | met on the schematic |
+| quiescent | input current less load, enabled, 10 uA load, bench bias and divider included | at most 10 | 4.6398 | uA | fast_transistors_slow_passives | 4.6398 | 4.6398 | met on the schematic |
+| quiescent | stretch goal for quiescent current | at most 5 | 4.6398 | uA | fast_transistors_slow_passives | 4.6398 | 4.6398 | met on the schematic (stretch) |
+| quiescent | input current less the load at 100 uA, a current efficiency of 90 % or better | at most 10 | 7.2213 | uA | fast_transistors_slow_passives iload=100u | 7.2213 | 7.2213 | met on the schematic |
+| quiescent | input current less the load at 500 uA, a current efficiency of 95 % or better | at most 25 | 17.897 | uA | fast_transistors_slow_passives iload=500u | 17.897 | 17.897 | met on the schematic |
+| regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.2542 | % | slow_cold_high_supply vdd=1.8 | 0.048017 | 0.2542 | met on the schematic |
+| regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.54804 | % | slow_hot_low_supply vdd=1.8 | 0.12248 | 0.54804 | met on the schematic |
+| regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.54788 | % | slow_hot_high_supply vdd=1.8 | 0.12248 | 0.54788 | met on the schematic |
+| regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.38757 | % | fast_hot_low_supply vdd=1.8 | 0.055831 | 0.38757 | met on the schematic |
+| regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.25353 | % | fast_cold_low_supply vdd=1.8 | 0.10603 | 0.25353 | met on the schematic |
+| regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.25339 | % | fast_cold_high_supply vdd=1.8 | 0.10603 | 0.25339 | met on the schematic |
+| regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.55149 | % | slow_transistors_fast_passives vdd=1.8 | 0.12285 | 0.55149 | met on the schematic |
+| regulation | worst Vout error from 1.2 V over 10 to 500 uA load, untrimmed | at most 2.5 | 0.38621 | % | fast_transistors_slow_passives vdd=1.8 | 0.055787 | 0.38621 | met on the schematic |
 | comp_block | current that MRC passes when the pass gate slews, above the 4 uA boosted tail | at least 4 | 6.0731 | uA | slow_cold_high_supply vdd=1.8 | 6.0731 | 6.0732 | met on the schematic |
 | comp_block | current that MRC passes when the pass gate slews, above the 4 uA boosted tail | at least 4 | 6.2158 | uA | slow_hot_low_supply vdd=1.8 | 6.2158 | 6.2158 | met on the schematic |
 | comp_block | current that MRC passes when the pass gate slews, above the 4 uA boosted tail | at least 4 | 6.2157 | uA | slow_hot_high_supply vdd=1.8 | 6.2157 | 6.2158 | met on the schematic |
@@ -296,78 +506,78 @@ These runs reached their operating point only through ngspice's transient fallba
 
 | Figure | slow_cold_high_supply | slow_hot_low_supply | slow_hot_high_supply | fast_hot_low_supply | fast_cold_low_supply | fast_cold_high_supply | slow_transistors_fast_passives | fast_transistors_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| lvl_pgup_b_pd | 1.6245 | 0.1708 | 1.5627 | 0.15887 | 0.20523 | 1.6099 | 1.5627 | 0.15887 |
-| lvl_pgup_b_after | 1.7327 | 0.30932 | 1.5593 | 0.1999 | 0.35437 | 1.6152 | 1.557 | 0.20173 |
+| lvl_pgup_b_pd | 1.6244 | 0.17079 | 1.5627 | 0.15887 | 0.20522 | 1.6099 | 1.5627 | 0.15887 |
+| lvl_pgup_b_after | 1.7454 | 0.30931 | 1.5593 | 0.1999 | 0.35428 | 1.6152 | 1.557 | 0.20173 |
 | lvl_pgup_b_en | 3.6 | 1.8 | 3.6 | 1.8 | 1.8 | 3.6 | 3.6 | 1.8 |
-| lvl_en_hv_pd | 1.8747e-09 | 3.0164e-06 | 2.0904e-06 | 1.9747e-05 | 1.6547e-08 | 6.4792e-08 | 2.0904e-06 | 1.9747e-05 |
+| lvl_en_hv_pd | 4.9121e-10 | 3.0155e-06 | 2.0839e-06 | 1.9747e-05 | 1.6205e-08 | 6.114e-08 | 2.0839e-06 | 1.9747e-05 |
 | lvl_en_hv_en | 3.6 | 1.8 | 3.6 | 1.8 | 1.8 | 3.6 | 3.6 | 1.8 |
 | lvl_gl_pd_pd | 1.32 | 1.08 | 1.32 | 1.08 | 1.08 | 1.32 | 1.32 | 1.08 |
-| lvl_gl_pd_en | 4.2381e-11 | 4.9977e-08 | 3.3012e-08 | 4.4931e-07 | 1.3152e-10 | 1.0228e-10 | 3.3012e-08 | 4.4931e-07 |
-| lvl_bias_p_pd | 1.2988 | 0.10993 | 1.3712 | 0.12127 | 0.028304 | 1.3103 | 1.3712 | 0.12127 |
-| lvl_bias_p_en | 1.5447 | 0.21233 | 1.5927 | 0.22498 | 0.15508 | 1.5973 | 1.6238 | 0.21353 |
-| lvl_bias_p_after | 1.3083 | 0.11996 | 1.3517 | 0.11487 | 0.043572 | 1.2974 | 1.3503 | 0.11622 |
+| lvl_gl_pd_en | 4.238e-11 | 4.9977e-08 | 3.3012e-08 | 4.4931e-07 | 1.3151e-10 | 1.0228e-10 | 3.3012e-08 | 4.4931e-07 |
+| lvl_bias_p_pd | 1.2988 | 0.10992 | 1.3712 | 0.12126 | 0.028283 | 1.3103 | 1.3712 | 0.12126 |
+| lvl_bias_p_en | 1.5587 | 0.21231 | 1.5927 | 0.22498 | 0.15499 | 1.5973 | 1.6238 | 0.21353 |
+| lvl_bias_p_after | 1.321 | 0.11994 | 1.3517 | 0.11487 | 0.043483 | 1.2974 | 1.3503 | 0.11622 |
 | lvl_boost_hv_on | 2.6759 | 1.7965 | 2.4075 | 1.7744 | 1.7991 | 2.3706 | 2.4075 | 1.7744 |
-| lvl_boost_hv_off | 5.7875e-06 | 1.9333e-05 | 1.2574e-05 | 1.3123e-05 | 6.3156e-06 | 4.3286e-06 | 1.19e-05 | 1.3811e-05 |
-| lvl_boost_hv_pd | 1.2476e-06 | 4.5519e-06 | 2.8192e-06 | 3.1576e-06 | 1.3568e-06 | 9.0987e-07 | 2.6982e-06 | 3.2966e-06 |
-| lvl_boost_b_on | 6.0909e-12 | 1.8492e-08 | 1.2233e-08 | 1.1642e-07 | 2.5103e-11 | 2.043e-11 | 1.2234e-08 | 1.1642e-07 |
+| lvl_boost_hv_off | 5.7875e-06 | 1.9333e-05 | 1.2573e-05 | 1.3123e-05 | 6.3156e-06 | 4.3285e-06 | 1.19e-05 | 1.3811e-05 |
+| lvl_boost_hv_pd | 1.2485e-06 | 4.5519e-06 | 2.8192e-06 | 3.1576e-06 | 1.3569e-06 | 9.099e-07 | 2.6982e-06 | 3.2966e-06 |
+| lvl_boost_b_on | 6.095e-12 | 1.8492e-08 | 1.2233e-08 | 1.1642e-07 | 2.5103e-11 | 2.043e-11 | 1.2234e-08 | 1.1642e-07 |
 | lvl_boost_b_off | 1.32 | 1.08 | 1.32 | 1.08 | 1.08 | 1.32 | 1.32 | 1.08 |
 | t_pd_fall | 2.0025e-06 | 2.0025e-06 | 2.0025e-06 | 2.0025e-06 | 2.0025e-06 | 2.0026e-06 | 2.0025e-06 | 2.0025e-06 |
 | t_pd_rise | 6.0075e-06 | 6.0075e-06 | 6.0075e-06 | 6.0075e-06 | 6.0075e-06 | 6.0076e-06 | 6.0075e-06 | 6.0075e-06 |
-| t_pgup_b_rise | 2.0225e-06 | 2.0436e-06 | 2.0252e-06 | 2.0249e-06 | 2.0237e-06 | 2.0157e-06 | 2.0246e-06 | 2.0259e-06 |
-| t_en_hv_rise | 2.0088e-06 | 2.0148e-06 | 2.0091e-06 | 2.0087e-06 | 2.0087e-06 | 2.0063e-06 | 2.0084e-06 | 2.0093e-06 |
-| t_gl_pd_fall | 2.0145e-06 | 2.0425e-06 | 2.0167e-06 | 2.0212e-06 | 2.0196e-06 | 2.0098e-06 | 2.0154e-06 | 2.0231e-06 |
+| t_pgup_b_rise | 2.023e-06 | 2.0436e-06 | 2.0252e-06 | 2.0249e-06 | 2.0237e-06 | 2.0157e-06 | 2.0246e-06 | 2.0259e-06 |
+| t_en_hv_rise | 2.0089e-06 | 2.0148e-06 | 2.0091e-06 | 2.0087e-06 | 2.0087e-06 | 2.0063e-06 | 2.0084e-06 | 2.0093e-06 |
+| t_gl_pd_fall | 2.0147e-06 | 2.0425e-06 | 2.0167e-06 | 2.0212e-06 | 2.0196e-06 | 2.0098e-06 | 2.0154e-06 | 2.0231e-06 |
 | t_pgup_b_fall | 6.0093e-06 | 6.0106e-06 | 6.0093e-06 | 6.0097e-06 | 6.0096e-06 | 6.0088e-06 | 6.0093e-06 | 6.0097e-06 |
-| t_en_hv_fall | 6.2075e-06 | 6.073e-06 | 6.1844e-06 | 6.0412e-06 | 6.033e-06 | 6.1038e-06 | 6.1695e-06 | 6.0447e-06 |
+| t_en_hv_fall | 6.2132e-06 | 6.073e-06 | 6.1844e-06 | 6.0412e-06 | 6.033e-06 | 6.1038e-06 | 6.1695e-06 | 6.0447e-06 |
 | t_gl_pd_rise | 6.0117e-06 | 6.0148e-06 | 6.0122e-06 | 6.0122e-06 | 6.0118e-06 | 6.0102e-06 | 6.0121e-06 | 6.0122e-06 |
-| lvl_en_hv_release | 3.5418 | 1.8007 | 3.5704 | 1.8024 | 1.8029 | 3.5513 | 3.577 | 1.8019 |
+| lvl_en_hv_release | 3.5396 | 1.8007 | 3.5704 | 1.8024 | 1.8029 | 3.5515 | 3.577 | 1.8019 |
 | t_boost_fall | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 |
-| t_boost_hv_rise | 2.1619e-06 | 2.2838e-06 | 2.1624e-06 | 2.185e-06 | 2.1935e-06 | 2.1021e-06 | 2.1573e-06 | 2.1918e-06 |
-| t_boost_hv_fall | 4.009e-06 | 4.0137e-06 | 4.0091e-06 | 4.0089e-06 | 4.0088e-06 | 4.0066e-06 | 4.0085e-06 | 4.0095e-06 |
-| i_vin_pd | 3.3211e-10 | 5.5735e-10 | 3.0147e-09 | 1.4396e-09 | 2.885e-10 | 1.2699e-09 | 2.997e-09 | 1.4482e-09 |
-| i_vin_en | 1.5936e-09 | 2.2156e-09 | 4.5797e-09 | 2.7873e-09 | 1.4538e-09 | 2.3828e-09 | 4.4838e-09 | 2.9281e-09 |
+| t_boost_hv_rise | 2.1595e-06 | 2.2838e-06 | 2.1623e-06 | 2.185e-06 | 2.1907e-06 | 2.1008e-06 | 2.1573e-06 | 2.1918e-06 |
+| t_boost_hv_fall | 4.0089e-06 | 4.0137e-06 | 4.0091e-06 | 4.0089e-06 | 4.0088e-06 | 4.0066e-06 | 4.0085e-06 | 4.0095e-06 |
+| i_vin_pd | 3.313e-10 | 5.5746e-10 | 3.0149e-09 | 1.4397e-09 | 2.8859e-10 | 1.2699e-09 | 2.9972e-09 | 1.4483e-09 |
+| i_vin_en | 1.5936e-09 | 2.2157e-09 | 4.58e-09 | 2.7874e-09 | 1.4545e-09 | 2.383e-09 | 4.4841e-09 | 2.9282e-09 |
 | i_vin_boost | 8.9649e-07 | 2.0867e-07 | 8.7118e-07 | 4.0574e-07 | 2.8926e-07 | 1.3535e-06 | 8.711e-07 | 4.0585e-07 |
-| i_vddl_pd | 2.2114e-11 | 1.4758e-10 | 1.16e-09 | 9.8124e-10 | 1.2053e-11 | 6.0953e-10 | 1.1588e-09 | 9.8081e-10 |
-| i_vddl_en | -6.0988e-11 | 1.6074e-12 | 1.048e-09 | 8.4277e-10 | -9.4519e-11 | 5.0211e-10 | 1.0531e-09 | 8.3968e-10 |
-| pgup_b_pd_v | 1.6245 | 0.1708 | 1.5627 | 0.15887 | 0.20523 | 1.6099 | 1.5627 | 0.15887 |
+| i_vddl_pd | 2.0902e-11 | 1.4762e-10 | 1.1601e-09 | 9.8129e-10 | 1.2108e-11 | 6.096e-10 | 1.1589e-09 | 9.8086e-10 |
+| i_vddl_en | -5.9218e-11 | 1.6656e-12 | 1.0481e-09 | 8.4283e-10 | -9.4505e-11 | 5.0218e-10 | 1.0532e-09 | 8.3974e-10 |
+| pgup_b_pd_v | 1.6244 | 0.17079 | 1.5627 | 0.15887 | 0.20522 | 1.6099 | 1.5627 | 0.15887 |
 | pgup_b_en_v | 3.6 | 1.8 | 3.6 | 1.8 | 1.8 | 3.6 | 3.6 | 1.8 |
-| en_hv_pd_v | 1.8747e-09 | 3.0164e-06 | 2.0904e-06 | 1.9747e-05 | 1.6547e-08 | 6.4792e-08 | 2.0904e-06 | 1.9747e-05 |
+| en_hv_pd_v | 4.9121e-10 | 3.0155e-06 | 2.0839e-06 | 1.9747e-05 | 1.6205e-08 | 6.114e-08 | 2.0839e-06 | 1.9747e-05 |
 | en_hv_en_v | 3.6 | 1.8 | 3.6 | 1.8 | 1.8 | 3.6 | 3.6 | 1.8 |
 | gl_pd_pd_v | 1.32 | 1.08 | 1.32 | 1.08 | 1.08 | 1.32 | 1.32 | 1.08 |
-| gl_pd_en_v | 4.2381e-11 | 4.9977e-08 | 3.3012e-08 | 4.4931e-07 | 1.3152e-10 | 1.0228e-10 | 3.3012e-08 | 4.4931e-07 |
-| pgup_b_drop_pd_v | 1.9755 | 1.6292 | 2.0373 | 1.6411 | 1.5948 | 1.9901 | 2.0373 | 1.6411 |
-| pgup_b_drop_after_v | 1.8673 | 1.4907 | 2.0407 | 1.6001 | 1.4456 | 1.9848 | 2.043 | 1.5983 |
+| gl_pd_en_v | 4.238e-11 | 4.9977e-08 | 3.3012e-08 | 4.4931e-07 | 1.3151e-10 | 1.0228e-10 | 3.3012e-08 | 4.4931e-07 |
+| pgup_b_drop_pd_v | 1.9756 | 1.6292 | 2.0373 | 1.6411 | 1.5948 | 1.9901 | 2.0373 | 1.6411 |
+| pgup_b_drop_after_v | 1.8546 | 1.4907 | 2.0407 | 1.6001 | 1.4457 | 1.9848 | 2.043 | 1.5983 |
 | pgup_b_drop_en_v | 7e-06 | 1.6e-05 | 2e-05 | 1.7e-05 | 6e-06 | 1e-05 | 2.2e-05 | 1.6e-05 |
 | en_hv_drop_en_v | 1e-06 | 2e-06 | 2e-06 | 1e-06 | 1e-06 | 1e-06 | 2e-06 | 1e-06 |
 | gl_pd_drop_pd_v | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | bias_p_drop_pd_v | 2.3012 | 1.6901 | 2.2288 | 1.6787 | 1.7717 | 2.2897 | 2.2288 | 1.6787 |
-| bias_p_drop_en_v | 2.0553 | 1.5877 | 2.0073 | 1.575 | 1.6449 | 2.0027 | 1.9762 | 1.5865 |
-| bias_p_drop_after_v | 2.2917 | 1.68 | 2.2483 | 1.6851 | 1.7564 | 2.3026 | 2.2497 | 1.6838 |
+| bias_p_drop_en_v | 2.0413 | 1.5877 | 2.0073 | 1.575 | 1.645 | 2.0027 | 1.9762 | 1.5865 |
+| bias_p_drop_after_v | 2.279 | 1.6801 | 2.2483 | 1.6851 | 1.7565 | 2.3026 | 2.2497 | 1.6838 |
 | boost_hv_on_v | 2.6759 | 1.7965 | 2.4075 | 1.7744 | 1.7991 | 2.3706 | 2.4075 | 1.7744 |
-| boost_hv_off_v | 5.7875e-06 | 1.9333e-05 | 1.2574e-05 | 1.3123e-05 | 6.3156e-06 | 4.3286e-06 | 1.19e-05 | 1.3811e-05 |
-| boost_hv_pd_v | 1.2476e-06 | 4.5519e-06 | 2.8192e-06 | 3.1576e-06 | 1.3568e-06 | 9.0987e-07 | 2.6982e-06 | 3.2966e-06 |
-| boost_b_on_v | 6.0909e-12 | 1.8492e-08 | 1.2233e-08 | 1.1642e-07 | 2.5103e-11 | 2.043e-11 | 1.2234e-08 | 1.1642e-07 |
+| boost_hv_off_v | 5.7875e-06 | 1.9333e-05 | 1.2573e-05 | 1.3123e-05 | 6.3156e-06 | 4.3285e-06 | 1.19e-05 | 1.3811e-05 |
+| boost_hv_pd_v | 1.2485e-06 | 4.5519e-06 | 2.8192e-06 | 3.1576e-06 | 1.3569e-06 | 9.099e-07 | 2.6982e-06 | 3.2966e-06 |
+| boost_b_on_v | 6.095e-12 | 1.8492e-08 | 1.2233e-08 | 1.1642e-07 | 2.5103e-11 | 2.043e-11 | 1.2234e-08 | 1.1642e-07 |
 | boost_b_off_v | 1.32 | 1.08 | 1.32 | 1.08 | 1.08 | 1.32 | 1.32 | 1.08 |
-| pgup_b_rise_ns | 20.009 | 41.028 | 22.669 | 22.326 | 21.154 | 13.148 | 22.022 | 23.35 |
-| en_hv_rise_ns | 6.242 | 12.257 | 6.535 | 6.12 | 6.141 | 3.743 | 5.888 | 6.774 |
-| gl_pd_fall_ns | 11.952 | 40.012 | 14.14 | 18.652 | 17.031 | 7.238 | 12.805 | 20.55 |
-| pgup_b_fall_ns | 1.761 | 3.104 | 1.807 | 2.108 | 2.058 | 1.218 | 1.777 | 2.153 |
-| en_hv_fall_ns | 199.92 | 65.491 | 176.81 | 33.696 | 25.423 | 96.266 | 161.92 | 37.125 |
-| gl_pd_rise_ns | 4.17 | 7.304 | 4.627 | 4.611 | 4.293 | 2.679 | 4.545 | 4.693 |
-| order_margin_ns | 5.71 | 27.755 | 7.605 | 12.532 | 10.89 | 3.495 | 6.917 | 13.776 |
-| en_hv_at_release_v | 3.5418 | 1.8007 | 3.5704 | 1.8024 | 1.8029 | 3.5513 | 3.577 | 1.8019 |
-| boost_hv_rise_ns | 159.34 | 281.28 | 159.83 | 182.5 | 190.94 | 99.542 | 154.76 | 189.24 |
-| boost_hv_fall_ns | 6.44 | 11.177 | 6.564 | 6.387 | 6.3 | 4.055 | 6.003 | 6.999 |
-| ivin_pd_na | 0.33211 | 0.55735 | 3.0147 | 1.4396 | 0.2885 | 1.2699 | 2.997 | 1.4482 |
-| ivin_en_na | 1.5936 | 2.2156 | 4.5797 | 2.7873 | 1.4538 | 2.3828 | 4.4838 | 2.9281 |
+| pgup_b_rise_ns | 20.488 | 41.027 | 22.669 | 22.326 | 21.152 | 13.145 | 22.022 | 23.35 |
+| en_hv_rise_ns | 6.373 | 12.257 | 6.535 | 6.12 | 6.14 | 3.742 | 5.888 | 6.774 |
+| gl_pd_fall_ns | 12.157 | 40.012 | 14.14 | 18.652 | 17.02 | 7.239 | 12.806 | 20.55 |
+| pgup_b_fall_ns | 1.76 | 3.103 | 1.807 | 2.108 | 2.058 | 1.217 | 1.777 | 2.153 |
+| en_hv_fall_ns | 205.63 | 65.488 | 176.81 | 33.696 | 25.427 | 96.294 | 161.92 | 37.125 |
+| gl_pd_rise_ns | 4.165 | 7.309 | 4.627 | 4.611 | 4.288 | 2.679 | 4.545 | 4.693 |
+| order_margin_ns | 5.784 | 27.755 | 7.605 | 12.532 | 10.88 | 3.497 | 6.918 | 13.776 |
+| en_hv_at_release_v | 3.5396 | 1.8007 | 3.5704 | 1.8024 | 1.8029 | 3.5515 | 3.577 | 1.8019 |
+| boost_hv_rise_ns | 156.91 | 281.23 | 159.79 | 182.49 | 188.21 | 98.22 | 154.73 | 189.24 |
+| boost_hv_fall_ns | 6.429 | 11.177 | 6.564 | 6.387 | 6.29 | 4.054 | 6.003 | 6.999 |
+| ivin_pd_na | 0.3313 | 0.55746 | 3.0149 | 1.4397 | 0.28859 | 1.2699 | 2.9972 | 1.4483 |
+| ivin_en_na | 1.5936 | 2.2157 | 4.58 | 2.7874 | 1.4545 | 2.383 | 4.4841 | 2.9282 |
 | ivin_boost_na | 896.49 | 208.67 | 871.18 | 405.74 | 289.26 | 1353.5 | 871.1 | 405.85 |
-| ivddl_pd_na | 0.022114 | 0.14758 | 1.16 | 0.98124 | 0.012053 | 0.60953 | 1.1588 | 0.98081 |
-| ivddl_en_na | 0.060988 | 0.0016074 | 1.048 | 0.84277 | 0.094519 | 0.50211 | 1.0531 | 0.83968 |
-| vgs_max_v | 2.931 | 1.7971 | 3.0257 | 1.83 | 1.8506 | 3.0305 | 3.0262 | 1.8182 |
-| vgd_max_v | 2.9307 | 1.8924 | 3.0252 | 1.9416 | 1.9154 | 3.0303 | 3.0257 | 1.9289 |
+| ivddl_pd_na | 0.020902 | 0.14762 | 1.1601 | 0.98129 | 0.012108 | 0.6096 | 1.1589 | 0.98086 |
+| ivddl_en_na | 0.059218 | 0.0016656 | 1.0481 | 0.84283 | 0.094505 | 0.50218 | 1.0532 | 0.83974 |
+| vgs_max_v | 2.9306 | 1.7971 | 3.0257 | 1.83 | 1.8506 | 3.0305 | 3.0262 | 1.8182 |
+| vgd_max_v | 3.0488 | 1.8918 | 3.0252 | 1.9415 | 1.8673 | 3.0303 | 3.0257 | 1.9288 |
 | lvl_pgup_b_pd (temp=85 vdd=3.6 vddl=1.32) | 1.5627 | 1.5627 | 1.5627 | 1.5607 | 1.5607 | 1.5607 | 1.5627 | 1.5607 |
 | lvl_pgup_b_after (temp=85 vdd=3.6 vddl=1.32) | 1.5593 | 1.5593 | 1.5593 | 1.5423 | 1.5423 | 1.5423 | 1.557 | 1.5407 |
 | lvl_pgup_b_en (temp=85 vdd=3.6 vddl=1.32) | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 |
-| lvl_en_hv_pd (temp=85 vdd=3.6 vddl=1.32) | 2.0904e-06 | 2.0904e-06 | 2.0904e-06 | 1.4839e-05 | 1.4839e-05 | 1.4839e-05 | 2.0904e-06 | 1.4839e-05 |
+| lvl_en_hv_pd (temp=85 vdd=3.6 vddl=1.32) | 2.0839e-06 | 2.0839e-06 | 2.0839e-06 | 1.4833e-05 | 1.4833e-05 | 1.4833e-05 | 2.0839e-06 | 1.4833e-05 |
 | lvl_en_hv_en (temp=85 vdd=3.6 vddl=1.32) | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 |
 | lvl_gl_pd_pd (temp=85 vdd=3.6 vddl=1.32) | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 |
 | lvl_gl_pd_en (temp=85 vdd=3.6 vddl=1.32) | 3.3012e-08 | 3.3012e-08 | 3.3012e-08 | 3.2527e-07 | 3.2527e-07 | 3.2527e-07 | 3.3012e-08 | 3.2527e-07 |
@@ -375,7 +585,7 @@ These runs reached their operating point only through ngspice's transient fallba
 | lvl_bias_p_en (temp=85 vdd=3.6 vddl=1.32) | 1.5927 | 1.5927 | 1.5927 | 1.5923 | 1.5923 | 1.5923 | 1.6238 | 1.572 |
 | lvl_bias_p_after (temp=85 vdd=3.6 vddl=1.32) | 1.3517 | 1.3517 | 1.3517 | 1.4 | 1.4 | 1.4 | 1.3503 | 1.3979 |
 | lvl_boost_hv_on (temp=85 vdd=3.6 vddl=1.32) | 2.4075 | 2.4075 | 2.4075 | 2.1121 | 2.1121 | 2.1121 | 2.4075 | 2.1121 |
-| lvl_boost_hv_off (temp=85 vdd=3.6 vddl=1.32) | 1.2574e-05 | 1.2574e-05 | 1.2574e-05 | 1.0063e-05 | 1.0063e-05 | 1.0063e-05 | 1.19e-05 | 1.0539e-05 |
+| lvl_boost_hv_off (temp=85 vdd=3.6 vddl=1.32) | 1.2573e-05 | 1.2573e-05 | 1.2573e-05 | 1.0062e-05 | 1.0062e-05 | 1.0062e-05 | 1.19e-05 | 1.0539e-05 |
 | lvl_boost_hv_pd (temp=85 vdd=3.6 vddl=1.32) | 2.8192e-06 | 2.8192e-06 | 2.8192e-06 | 2.0341e-06 | 2.0341e-06 | 2.0341e-06 | 2.6982e-06 | 2.1138e-06 |
 | lvl_boost_b_on (temp=85 vdd=3.6 vddl=1.32) | 1.2233e-08 | 1.2233e-08 | 1.2233e-08 | 8.3763e-08 | 8.3763e-08 | 8.3763e-08 | 1.2234e-08 | 8.3756e-08 |
 | lvl_boost_b_off (temp=85 vdd=3.6 vddl=1.32) | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 |
@@ -389,16 +599,16 @@ These runs reached their operating point only through ngspice's transient fallba
 | t_gl_pd_rise (temp=85 vdd=3.6 vddl=1.32) | 6.0122e-06 | 6.0122e-06 | 6.0122e-06 | 6.0107e-06 | 6.0107e-06 | 6.0107e-06 | 6.0121e-06 | 6.0108e-06 |
 | lvl_en_hv_release (temp=85 vdd=3.6 vddl=1.32) | 3.5704 | 3.5704 | 3.5704 | 3.569 | 3.569 | 3.569 | 3.577 | 3.5606 |
 | t_boost_fall (temp=85 vdd=3.6 vddl=1.32) | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 | 4.0025e-06 |
-| t_boost_hv_rise (temp=85 vdd=3.6 vddl=1.32) | 2.1624e-06 | 2.1624e-06 | 2.1624e-06 | 2.1064e-06 | 2.1064e-06 | 2.1064e-06 | 2.1573e-06 | 2.1096e-06 |
+| t_boost_hv_rise (temp=85 vdd=3.6 vddl=1.32) | 2.1623e-06 | 2.1623e-06 | 2.1623e-06 | 2.1064e-06 | 2.1064e-06 | 2.1064e-06 | 2.1573e-06 | 2.1096e-06 |
 | t_boost_hv_fall (temp=85 vdd=3.6 vddl=1.32) | 4.0091e-06 | 4.0091e-06 | 4.0091e-06 | 4.0068e-06 | 4.0068e-06 | 4.0068e-06 | 4.0085e-06 | 4.0071e-06 |
-| i_vin_pd (temp=85 vdd=3.6 vddl=1.32) | 3.0147e-09 | 3.0147e-09 | 3.0147e-09 | 1.1843e-08 | 1.1843e-08 | 1.1843e-08 | 2.997e-09 | 1.191e-08 |
-| i_vin_en (temp=85 vdd=3.6 vddl=1.32) | 4.5797e-09 | 4.5797e-09 | 4.5797e-09 | 1.3497e-08 | 1.3497e-08 | 1.3497e-08 | 4.4838e-09 | 1.3428e-08 |
+| i_vin_pd (temp=85 vdd=3.6 vddl=1.32) | 3.0149e-09 | 3.0149e-09 | 3.0149e-09 | 1.1843e-08 | 1.1843e-08 | 1.1843e-08 | 2.9972e-09 | 1.1911e-08 |
+| i_vin_en (temp=85 vdd=3.6 vddl=1.32) | 4.58e-09 | 4.58e-09 | 4.58e-09 | 1.3497e-08 | 1.3497e-08 | 1.3497e-08 | 4.4841e-09 | 1.3428e-08 |
 | i_vin_boost (temp=85 vdd=3.6 vddl=1.32) | 8.7118e-07 | 8.7118e-07 | 8.7118e-07 | 1.2419e-06 | 1.2419e-06 | 1.2419e-06 | 8.711e-07 | 1.2419e-06 |
-| i_vddl_pd (temp=85 vdd=3.6 vddl=1.32) | 1.16e-09 | 1.16e-09 | 1.16e-09 | 4.3797e-09 | 4.3797e-09 | 4.3797e-09 | 1.1588e-09 | 4.3791e-09 |
-| i_vddl_en (temp=85 vdd=3.6 vddl=1.32) | 1.048e-09 | 1.048e-09 | 1.048e-09 | 4.2795e-09 | 4.2795e-09 | 4.2795e-09 | 1.0531e-09 | 4.2783e-09 |
+| i_vddl_pd (temp=85 vdd=3.6 vddl=1.32) | 1.1601e-09 | 1.1601e-09 | 1.1601e-09 | 4.3797e-09 | 4.3797e-09 | 4.3797e-09 | 1.1589e-09 | 4.3792e-09 |
+| i_vddl_en (temp=85 vdd=3.6 vddl=1.32) | 1.0481e-09 | 1.0481e-09 | 1.0481e-09 | 4.2796e-09 | 4.2796e-09 | 4.2796e-09 | 1.0532e-09 | 4.2784e-09 |
 | pgup_b_pd_v (temp=85 vdd=3.6 vddl=1.32) | 1.5627 | 1.5627 | 1.5627 | 1.5607 | 1.5607 | 1.5607 | 1.5627 | 1.5607 |
 | pgup_b_en_v (temp=85 vdd=3.6 vddl=1.32) | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 |
-| en_hv_pd_v (temp=85 vdd=3.6 vddl=1.32) | 2.0904e-06 | 2.0904e-06 | 2.0904e-06 | 1.4839e-05 | 1.4839e-05 | 1.4839e-05 | 2.0904e-06 | 1.4839e-05 |
+| en_hv_pd_v (temp=85 vdd=3.6 vddl=1.32) | 2.0839e-06 | 2.0839e-06 | 2.0839e-06 | 1.4833e-05 | 1.4833e-05 | 1.4833e-05 | 2.0839e-06 | 1.4833e-05 |
 | en_hv_en_v (temp=85 vdd=3.6 vddl=1.32) | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 |
 | gl_pd_pd_v (temp=85 vdd=3.6 vddl=1.32) | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 |
 | gl_pd_en_v (temp=85 vdd=3.6 vddl=1.32) | 3.3012e-08 | 3.3012e-08 | 3.3012e-08 | 3.2527e-07 | 3.2527e-07 | 3.2527e-07 | 3.3012e-08 | 3.2527e-07 |
@@ -411,25 +621,25 @@ These runs reached their operating point only through ngspice's transient fallba
 | bias_p_drop_en_v (temp=85 vdd=3.6 vddl=1.32) | 2.0073 | 2.0073 | 2.0073 | 2.0077 | 2.0077 | 2.0077 | 1.9762 | 2.028 |
 | bias_p_drop_after_v (temp=85 vdd=3.6 vddl=1.32) | 2.2483 | 2.2483 | 2.2483 | 2.2 | 2.2 | 2.2 | 2.2497 | 2.2021 |
 | boost_hv_on_v (temp=85 vdd=3.6 vddl=1.32) | 2.4075 | 2.4075 | 2.4075 | 2.1121 | 2.1121 | 2.1121 | 2.4075 | 2.1121 |
-| boost_hv_off_v (temp=85 vdd=3.6 vddl=1.32) | 1.2574e-05 | 1.2574e-05 | 1.2574e-05 | 1.0063e-05 | 1.0063e-05 | 1.0063e-05 | 1.19e-05 | 1.0539e-05 |
+| boost_hv_off_v (temp=85 vdd=3.6 vddl=1.32) | 1.2573e-05 | 1.2573e-05 | 1.2573e-05 | 1.0062e-05 | 1.0062e-05 | 1.0062e-05 | 1.19e-05 | 1.0539e-05 |
 | boost_hv_pd_v (temp=85 vdd=3.6 vddl=1.32) | 2.8192e-06 | 2.8192e-06 | 2.8192e-06 | 2.0341e-06 | 2.0341e-06 | 2.0341e-06 | 2.6982e-06 | 2.1138e-06 |
 | boost_b_on_v (temp=85 vdd=3.6 vddl=1.32) | 1.2233e-08 | 1.2233e-08 | 1.2233e-08 | 8.3763e-08 | 8.3763e-08 | 8.3763e-08 | 1.2234e-08 | 8.3756e-08 |
 | boost_b_off_v (temp=85 vdd=3.6 vddl=1.32) | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 | 1.32 |
 | pgup_b_rise_ns (temp=85 vdd=3.6 vddl=1.32) | 22.669 | 22.669 | 22.669 | 16.57 | 16.57 | 16.57 | 22.022 | 17.02 |
 | en_hv_rise_ns (temp=85 vdd=3.6 vddl=1.32) | 6.535 | 6.535 | 6.535 | 4.172 | 4.172 | 4.172 | 5.888 | 4.604 |
-| gl_pd_fall_ns (temp=85 vdd=3.6 vddl=1.32) | 14.14 | 14.14 | 14.14 | 9.136 | 9.136 | 9.136 | 12.805 | 10.05 |
+| gl_pd_fall_ns (temp=85 vdd=3.6 vddl=1.32) | 14.14 | 14.14 | 14.14 | 9.136 | 9.136 | 9.136 | 12.806 | 10.05 |
 | pgup_b_fall_ns (temp=85 vdd=3.6 vddl=1.32) | 1.807 | 1.807 | 1.807 | 1.258 | 1.258 | 1.258 | 1.777 | 1.282 |
-| en_hv_fall_ns (temp=85 vdd=3.6 vddl=1.32) | 176.81 | 176.81 | 176.81 | 75.335 | 75.335 | 75.335 | 161.92 | 84.992 |
+| en_hv_fall_ns (temp=85 vdd=3.6 vddl=1.32) | 176.81 | 176.81 | 176.81 | 75.335 | 75.335 | 75.335 | 161.92 | 84.991 |
 | gl_pd_rise_ns (temp=85 vdd=3.6 vddl=1.32) | 4.627 | 4.627 | 4.627 | 3.186 | 3.186 | 3.186 | 4.545 | 3.241 |
-| order_margin_ns (temp=85 vdd=3.6 vddl=1.32) | 7.605 | 7.605 | 7.605 | 4.964 | 4.964 | 4.964 | 6.917 | 5.446 |
+| order_margin_ns (temp=85 vdd=3.6 vddl=1.32) | 7.605 | 7.605 | 7.605 | 4.964 | 4.964 | 4.964 | 6.918 | 5.446 |
 | en_hv_at_release_v (temp=85 vdd=3.6 vddl=1.32) | 3.5704 | 3.5704 | 3.5704 | 3.569 | 3.569 | 3.569 | 3.577 | 3.5606 |
-| boost_hv_rise_ns (temp=85 vdd=3.6 vddl=1.32) | 159.83 | 159.83 | 159.83 | 103.86 | 103.86 | 103.86 | 154.76 | 107 |
+| boost_hv_rise_ns (temp=85 vdd=3.6 vddl=1.32) | 159.79 | 159.79 | 159.79 | 103.86 | 103.86 | 103.86 | 154.73 | 107 |
 | boost_hv_fall_ns (temp=85 vdd=3.6 vddl=1.32) | 6.564 | 6.564 | 6.564 | 4.222 | 4.222 | 4.222 | 6.003 | 4.571 |
-| ivin_pd_na (temp=85 vdd=3.6 vddl=1.32) | 3.0147 | 3.0147 | 3.0147 | 11.843 | 11.843 | 11.843 | 2.997 | 11.91 |
-| ivin_en_na (temp=85 vdd=3.6 vddl=1.32) | 4.5797 | 4.5797 | 4.5797 | 13.497 | 13.497 | 13.497 | 4.4838 | 13.428 |
+| ivin_pd_na (temp=85 vdd=3.6 vddl=1.32) | 3.0149 | 3.0149 | 3.0149 | 11.843 | 11.843 | 11.843 | 2.9972 | 11.911 |
+| ivin_en_na (temp=85 vdd=3.6 vddl=1.32) | 4.58 | 4.58 | 4.58 | 13.497 | 13.497 | 13.497 | 4.4841 | 13.428 |
 | ivin_boost_na (temp=85 vdd=3.6 vddl=1.32) | 871.18 | 871.18 | 871.18 | 1241.9 | 1241.9 | 1241.9 | 871.1 | 1241.9 |
-| ivddl_pd_na (temp=85 vdd=3.6 vddl=1.32) | 1.16 | 1.16 | 1.16 | 4.3797 | 4.3797 | 4.3797 | 1.1588 | 4.3791 |
-| ivddl_en_na (temp=85 vdd=3.6 vddl=1.32) | 1.048 | 1.048 | 1.048 | 4.2795 | 4.2795 | 4.2795 | 1.0531 | 4.2783 |
+| ivddl_pd_na (temp=85 vdd=3.6 vddl=1.32) | 1.1601 | 1.1601 | 1.1601 | 4.3797 | 4.3797 | 4.3797 | 1.1589 | 4.3792 |
+| ivddl_en_na (temp=85 vdd=3.6 vddl=1.32) | 1.0481 | 1.0481 | 1.0481 | 4.2796 | 4.2796 | 4.2796 | 1.0532 | 4.2784 |
 | vgs_max_v (temp=85 vdd=3.6 vddl=1.32) | 3.0257 | 3.0257 | 3.0257 | 3.1243 | 3.1243 | 3.1243 | 3.0262 | 3.1234 |
 | vgd_max_v (temp=85 vdd=3.6 vddl=1.32) | 3.0252 | 3.0252 | 3.0252 | 3.1239 | 3.1239 | 3.1239 | 3.0257 | 3.123 |
 
@@ -437,113 +647,192 @@ These runs reached their operating point only through ngspice's transient fallba
 
 | Figure | slow_cold_high_supply | slow_hot_low_supply | slow_hot_high_supply | fast_hot_low_supply | fast_cold_low_supply | fast_cold_high_supply | slow_transistors_fast_passives | fast_transistors_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| vfinal | 1.2 | 1.2004 | 1.2001 | 1.2003 | 1.2003 | 1.2001 | 1.2001 | 1.2003 |
-| vpeak | 1.2006 | 1.201 | 1.2006 | 1.201 | 1.2011 | 1.2009 | 1.2007 | 1.201 |
-| tsettle | 1.0939e-05 | 1.0821e-05 | 1.0594e-05 | 9.337e-06 | 9.6055e-06 | 9.4e-06 | 9.5692e-06 | 1.028e-05 |
-| tready | 1.8257e-05 | 1.8259e-05 | 1.8259e-05 | 1.8257e-05 | 1.8259e-05 | 1.8257e-05 | 1.8258e-05 | 1.8258e-05 |
-| vpin | 0.70779 | 0.61753 | 0.61347 | 0.52384 | 0.61681 | 0.61458 | 0.61348 | 0.52384 |
-| settle_us | 5.9387 | 5.8205 | 5.5936 | 4.337 | 4.6055 | 4.4 | 4.5692 | 5.2799 |
-| ready_us | 13.257 | 13.259 | 13.259 | 13.257 | 13.259 | 13.257 | 13.258 | 13.258 |
-| vout_v | 1.2001 | 1.2004 | 1.2001 | 1.2003 | 1.2003 | 1.2001 | 1.2001 | 1.2003 |
-| vout_peak_v | 1.2006 | 1.201 | 1.2006 | 1.201 | 1.2011 | 1.2009 | 1.2007 | 1.201 |
+| vfinal | 1.1996 | 1.1998 | 1.1991 | 1.2001 | 1.2006 | 1.2004 | 1.1991 | 1.2001 |
+| vpeak | 1.1996 | 1.2001 | 1.1997 | 1.2015 | 1.2018 | 1.2014 | 1.2005 | 1.2014 |
+| tsettle | 1.5009e-05 | 1.4245e-05 | 1.4222e-05 | 1.1839e-05 | 1.222e-05 | 1.2253e-05 | 1.2656e-05 | 1.3201e-05 |
+| tready | 1.8259e-05 | 1.8258e-05 | 1.8258e-05 | 1.8258e-05 | 1.8258e-05 | 1.8258e-05 | 1.8259e-05 | 1.8258e-05 |
+| vpin | 0.70779 | 0.61753 | 0.61347 | 0.52384 | 0.61681 | 0.61458 | 0.61347 | 0.52384 |
+| settle_us | 10.009 | 9.2452 | 9.2222 | 6.8394 | 7.2203 | 7.2528 | 7.6564 | 8.2006 |
+| ready_us | 13.259 | 13.258 | 13.258 | 13.258 | 13.258 | 13.258 | 13.259 | 13.258 |
+| vout_v | 1.1996 | 1.1998 | 1.1991 | 1.2002 | 1.2006 | 1.2004 | 1.1991 | 1.2001 |
+| vout_peak_v | 1.1996 | 1.2001 | 1.1997 | 1.2015 | 1.2018 | 1.2014 | 1.2005 | 1.2014 |
 | ibias_pin_v | 0.70779 | 0.61753 | 0.61347 | 0.52384 | 0.61681 | 0.61458 | 0.61347 | 0.52384 |
-| vgs_max_v | 2.9025 | 1.8548 | 2.9954 | 1.8182 | 1.8687 | 3.0342 | 2.9957 | 1.8131 |
-| vgd_max_v | 2.9022 | 1.908 | 3.1321 | 1.9836 | 1.9397 | 3.0342 | 2.9953 | 1.9709 |
-| exempt_vgd_max_v | 3.6012 | 1.8017 | 3.6012 | 1.8023 | 1.8023 | 3.6012 | 3.6013 | 1.8022 |
-| vfinal (temp=85 vdd=3.6 vddl=1.32) | 1.2001 | 1.2001 | 1.2001 | 1.2001 | 1.2001 | 1.2001 | 1.2001 | 1.2001 |
-| vpeak (temp=85 vdd=3.6 vddl=1.32) | 1.2006 | 1.2006 | 1.2006 | 1.2007 | 1.2007 | 1.2007 | 1.2007 | 1.2006 |
-| tsettle (temp=85 vdd=3.6 vddl=1.32) | 1.0594e-05 | 1.0594e-05 | 1.0594e-05 | 9.1515e-06 | 9.1515e-06 | 9.1515e-06 | 9.5692e-06 | 1.0086e-05 |
-| tready (temp=85 vdd=3.6 vddl=1.32) | 1.8259e-05 | 1.8259e-05 | 1.8259e-05 | 1.8258e-05 | 1.8258e-05 | 1.8258e-05 | 1.8258e-05 | 1.8257e-05 |
-| vpin (temp=85 vdd=3.6 vddl=1.32) | 0.61347 | 0.61347 | 0.61347 | 0.52186 | 0.52186 | 0.52186 | 0.61348 | 0.52186 |
-| settle_us (temp=85 vdd=3.6 vddl=1.32) | 5.5936 | 5.5936 | 5.5936 | 4.1515 | 4.1515 | 4.1515 | 4.5692 | 5.086 |
-| ready_us (temp=85 vdd=3.6 vddl=1.32) | 13.259 | 13.259 | 13.259 | 13.258 | 13.258 | 13.258 | 13.258 | 13.257 |
-| vout_v (temp=85 vdd=3.6 vddl=1.32) | 1.2001 | 1.2001 | 1.2001 | 1.2001 | 1.2001 | 1.2001 | 1.2001 | 1.2001 |
-| vout_peak_v (temp=85 vdd=3.6 vddl=1.32) | 1.2006 | 1.2006 | 1.2006 | 1.2007 | 1.2007 | 1.2007 | 1.2007 | 1.2006 |
+| vgs_max_v | 3.2197 | 1.8553 | 3.2217 | 1.8185 | 1.8688 | 3.1813 | 3.2183 | 1.8135 |
+| vgd_max_v | 3.2193 | 1.9073 | 3.2212 | 1.9835 | 1.8748 | 3.1812 | 3.218 | 1.9708 |
+| exempt_vgd_max_v | 3.6039 | 1.8028 | 3.6039 | 1.8033 | 1.8033 | 3.6046 | 3.604 | 1.8032 |
+| vfinal (temp=85 vdd=3.6 vddl=1.32) | 1.1991 | 1.1991 | 1.1991 | 1.1998 | 1.1998 | 1.1998 | 1.1991 | 1.1998 |
+| vpeak (temp=85 vdd=3.6 vddl=1.32) | 1.1997 | 1.1997 | 1.1997 | 1.2008 | 1.2008 | 1.2008 | 1.2005 | 1.2007 |
+| tsettle (temp=85 vdd=3.6 vddl=1.32) | 1.4222e-05 | 1.4222e-05 | 1.4222e-05 | 1.1798e-05 | 1.1798e-05 | 1.1798e-05 | 1.2656e-05 | 1.3198e-05 |
+| tready (temp=85 vdd=3.6 vddl=1.32) | 1.8258e-05 | 1.8258e-05 | 1.8258e-05 | 1.8257e-05 | 1.8257e-05 | 1.8257e-05 | 1.8259e-05 | 1.8258e-05 |
+| vpin (temp=85 vdd=3.6 vddl=1.32) | 0.61347 | 0.61347 | 0.61347 | 0.52186 | 0.52186 | 0.52186 | 0.61347 | 0.52186 |
+| settle_us (temp=85 vdd=3.6 vddl=1.32) | 9.2222 | 9.2222 | 9.2222 | 6.7979 | 6.7979 | 6.7979 | 7.6564 | 8.198 |
+| ready_us (temp=85 vdd=3.6 vddl=1.32) | 13.258 | 13.258 | 13.258 | 13.258 | 13.258 | 13.258 | 13.259 | 13.258 |
+| vout_v (temp=85 vdd=3.6 vddl=1.32) | 1.1991 | 1.1991 | 1.1991 | 1.1998 | 1.1998 | 1.1998 | 1.1991 | 1.1998 |
+| vout_peak_v (temp=85 vdd=3.6 vddl=1.32) | 1.1997 | 1.1997 | 1.1997 | 1.2008 | 1.2008 | 1.2008 | 1.2005 | 1.2007 |
 | ibias_pin_v (temp=85 vdd=3.6 vddl=1.32) | 0.61347 | 0.61347 | 0.61347 | 0.52186 | 0.52186 | 0.52186 | 0.61347 | 0.52186 |
-| vgs_max_v (temp=85 vdd=3.6 vddl=1.32) | 2.9954 | 2.9954 | 2.9954 | 3.1077 | 3.1077 | 3.1077 | 2.9957 | 3.1056 |
-| vgd_max_v (temp=85 vdd=3.6 vddl=1.32) | 3.1321 | 3.1321 | 3.1321 | 3.1077 | 3.1077 | 3.1077 | 2.9953 | 3.1056 |
-| exempt_vgd_max_v (temp=85 vdd=3.6 vddl=1.32) | 3.6012 | 3.6012 | 3.6012 | 3.6013 | 3.6013 | 3.6013 | 3.6013 | 3.6013 |
+| vgs_max_v (temp=85 vdd=3.6 vddl=1.32) | 3.2217 | 3.2217 | 3.2217 | 3.1953 | 3.1953 | 3.1953 | 3.2183 | 3.1993 |
+| vgd_max_v (temp=85 vdd=3.6 vddl=1.32) | 3.2212 | 3.2212 | 3.2212 | 3.195 | 3.195 | 3.195 | 3.218 | 3.1989 |
+| exempt_vgd_max_v (temp=85 vdd=3.6 vddl=1.32) | 3.6039 | 3.6039 | 3.6039 | 3.6034 | 3.6034 | 3.6034 | 3.604 | 3.6033 |
+
+### loadstep_fast
+
+| Figure | slow_cold_high_supply | slow_hot_low_supply | slow_hot_high_supply | fast_hot_low_supply | fast_cold_low_supply | fast_cold_high_supply | slow_transistors_fast_passives | fast_transistors_slow_passives |
+|---|---|---|---|---|---|---|---|---|
+| vout_min_v (tedge=100n) | 1.1105 | 1.0739 | 1.0841 | 1.0834 | 1.1085 | 1.1159 | 1.0823 | 1.0827 |
+| vout_max_v (tedge=100n) | 1.2967 | 1.3382 | 1.3235 | 1.3285 | 1.2992 | 1.2928 | 1.3231 | 1.3288 |
+| settle_us (tedge=100n) | 1.355 | 1.5226 | 1.835 | 1.1427 | 0.7911 | 1.045 | 1.455 | 1.4929 |
+| x_margin_v (tedge=100n) | -0.1553 | -0.1998 | -0.212 | -0.1769 | -0.136 | -0.1348 | -0.1978 | -0.1914 |
+| vout_min_v (tedge=10n) | 1.0709 | 1.0236 | 1.0306 | 1.0219 | 1.0604 | 1.0714 | 1.0204 | 1.0322 |
+| vout_max_v (tedge=10n) | 1.3095 | 1.3518 | 1.3374 | 1.3469 | 1.3179 | 1.3066 | 1.3437 | 1.3416 |
+| settle_us (tedge=10n) | 1.3165 | 1.5125 | 1.7685 | 1.1395 | 0.8135 | 0.9945 | 1.3505 | 1.4865 |
+| x_margin_v (tedge=10n) | -0.3292 | -0.3391 | -0.4001 | -0.3384 | -0.2846 | -0.3077 | -0.4139 | -0.3299 |
 
 ### loop
 
 | Figure | slow_cold_high_supply | slow_hot_low_supply | slow_hot_high_supply | fast_hot_low_supply | fast_cold_low_supply | fast_cold_high_supply | slow_transistors_fast_passives | fast_transistors_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| ugf (iload=10u) | 3.4556e+05 | 2.5039e+05 | 2.5516e+05 | 3.1887e+05 | 4.3056e+05 | 4.4322e+05 | 3.1347e+05 | 2.5965e+05 |
-| phase_ugf (iload=10u) | -96.812 | -97.784 | -96.991 | -96.933 | -96.983 | -95.855 | -95.481 | -98.423 |
-| pm_deg (iload=10u) | 83.188 | 82.216 | 83.009 | 83.067 | 83.017 | 84.145 | 84.519 | 81.577 |
-| ugf_hz (iload=10u) | 3.4556e+05 | 2.5039e+05 | 2.5516e+05 | 3.1887e+05 | 4.3056e+05 | 4.4322e+05 | 3.1346e+05 | 2.5965e+05 |
-| gain_margin_db (iload=10u) | 27.22 | 30.425 | 29.993 | 29.601 | 26.402 | 25.834 | 29.051 | 30.15 |
-| ugf (iload=500u) | 3.9407e+05 | 2.8211e+05 | 2.9032e+05 | 3.5858e+05 | 4.8529e+05 | 5.0538e+05 | 3.5449e+05 | 2.9364e+05 |
-| phase_ugf (iload=500u) | -70.249 | -71.239 | -69.76 | -70.814 | -71.329 | -69.253 | -69.125 | -71.433 |
-| pm_deg (iload=500u) | 109.75 | 108.76 | 110.24 | 109.19 | 108.67 | 110.75 | 110.88 | 108.57 |
-| ugf_hz (iload=500u) | 3.9408e+05 | 2.8211e+05 | 2.9032e+05 | 3.5858e+05 | 4.8529e+05 | 5.0538e+05 | 3.5449e+05 | 2.9364e+05 |
-| gain_margin_db (iload=500u) | 16.714 | 17.942 | 15.579 | 16.089 | 16.852 | 14.433 | 13.783 | 17.78 |
-| ugf (boost=1 iload=10u) | 5.2839e+05 | 3.8782e+05 | 3.9721e+05 | 4.9175e+05 | 6.5004e+05 | 6.6951e+05 | 4.8408e+05 | 4.0326e+05 |
-| phase_ugf (boost=1 iload=10u) | -115.71 | -117.48 | -117.9 | -119.84 | -118.01 | -118.08 | -119.61 | -118.62 |
-| pm_deg (boost=1 iload=10u) | 64.291 | 62.518 | 62.1 | 60.164 | 61.993 | 61.925 | 60.393 | 61.377 |
-| ugf_hz (boost=1 iload=10u) | 5.2839e+05 | 3.8782e+05 | 3.9721e+05 | 4.9175e+05 | 6.5004e+05 | 6.6951e+05 | 4.8408e+05 | 4.0326e+05 |
-| gain_margin_db (boost=1 iload=10u) | 28.624 | 32.255 | 33.056 | 32.034 | 27.703 | 28.389 | 33.333 | 31.688 |
-| ugf (boost=1 iload=100u) | 6.6136e+05 | 4.7876e+05 | 4.9369e+05 | 5.9567e+05 | 7.8813e+05 | 8.1928e+05 | 5.8458e+05 | 5.0193e+05 |
-| phase_ugf (boost=1 iload=100u) | -83.903 | -84.715 | -84.353 | -88.278 | -87.807 | -86.957 | -87.923 | -85.362 |
-| pm_deg (boost=1 iload=100u) | 96.097 | 95.285 | 95.647 | 91.722 | 92.193 | 93.043 | 92.077 | 94.638 |
-| ugf_hz (boost=1 iload=100u) | 6.6136e+05 | 4.7876e+05 | 4.9369e+05 | 5.9567e+05 | 7.8813e+05 | 8.1928e+05 | 5.8458e+05 | 5.0193e+05 |
-| gain_margin_db (boost=1 iload=100u) | 20.875 | 23.63 | 22.686 | 24.789 | 22.058 | 20.899 | 23.983 | 23.466 |
+| ugf (iload=10u) | 2.1623e+05 | 1.792e+05 | 1.6492e+05 | 2.1249e+05 | 2.8233e+05 | 2.6936e+05 | 2.0157e+05 | 1.7386e+05 |
+| phase_ugf (iload=10u) | -90.338 | -86.134 | -88.326 | -87.408 | -88.675 | -92.015 | -87.351 | -88.44 |
+| pm_deg (iload=10u) | 89.662 | 93.866 | 91.674 | 92.592 | 91.325 | 87.985 | 92.649 | 91.56 |
+| ugf_hz (iload=10u) | 2.1623e+05 | 1.792e+05 | 1.6492e+05 | 2.1249e+05 | 2.8233e+05 | 2.6936e+05 | 2.0157e+05 | 1.7386e+05 |
+| gain_margin_db (iload=10u) | 24.76 | 25.028 | 26.206 | 23.824 | 22.094 | 23.814 | 24.916 | 24.883 |
+| loop_low (iload=10u) | 26.314 | 23.696 | 23.814 | 25.759 | 28.262 | 28.392 | 25.536 | 24.038 |
+| branch_low (iload=10u) | 0.014795 | 0.017828 | 0.017829 | 0.014048 | 0.011589 | 0.011588 | 0.014614 | 0.017139 |
+| beta_gm1_rc (iload=10u) | 0.30606 | 0.27284 | 0.27658 | 0.27261 | 0.30002 | 0.30451 | 0.27642 | 0.27283 |
+| ugf (iload=500u) | 1.3967e+06 | 7.7488e+05 | 1.6209e+06 | 1.4027e+06 | 1.9586e+06 | 1.4431e+06 | 2.3178e+06 | 1.0712e+06 |
+| phase_ugf (iload=500u) | -83.619 | -76.382 | -81.719 | -77.336 | -91.872 | -81.587 | -82.13 | -81.9 |
+| pm_deg (iload=500u) | 96.381 | 103.62 | 98.281 | 102.66 | 88.128 | 98.412 | 97.87 | 98.1 |
+| ugf_hz (iload=500u) | 1.3967e+06 | 7.7488e+05 | 1.6209e+06 | 1.4027e+06 | 1.9586e+06 | 1.4431e+06 | 2.3178e+06 | 1.0712e+06 |
+| gain_margin_db (iload=500u) | 22.294 | 23.211 | 19.36 | 19.877 | 21.488 | 21.167 | 16.69 | 22.914 |
+| loop_low (iload=500u) | 37.97 | 33.008 | 36.121 | 37.319 | 40.461 | 40.624 | 37.857 | 35.608 |
+| branch_low (iload=500u) | 0.0095138 | 0.011163 | 0.011326 | 0.0072881 | 0.0058361 | 0.0059072 | 0.0092936 | 0.008882 |
+| beta_gm1_rc (iload=500u) | 0.75314 | 0.4991 | 0.72464 | 0.53528 | 0.61543 | 0.63473 | 0.72613 | 0.5357 |
+| ugf (boost=1 iload=100u) | 5.6349e+05 | 5.7465e+05 | 4.8751e+05 | 7.0623e+05 | 8.7259e+05 | 6.9316e+05 | 5.9546e+05 | 5.7771e+05 |
+| phase_ugf (boost=1 iload=100u) | -81.392 | -83.107 | -78.063 | -83.222 | -85.438 | -86.357 | -79.624 | -82.187 |
+| pm_deg (boost=1 iload=100u) | 98.608 | 96.893 | 101.94 | 96.778 | 94.562 | 93.643 | 100.38 | 97.813 |
+| ugf_hz (boost=1 iload=100u) | 5.6349e+05 | 5.7465e+05 | 4.8751e+05 | 7.0623e+05 | 8.7259e+05 | 6.9316e+05 | 5.9546e+05 | 5.7771e+05 |
+| gain_margin_db (boost=1 iload=100u) | 22.422 | 22.224 | 21.938 | 21.354 | 21.424 | 21.508 | 21.486 | 22.221 |
+| loop_low (boost=1 iload=100u) | 33.403 | 31.237 | 31.309 | 33.749 | 35.913 | 35.979 | 33.053 | 32.005 |
+| branch_low (boost=1 iload=100u) | 0.0075932 | 0.0082082 | 0.0078294 | 0.005172 | 0.0050148 | 0.0048188 | 0.0050769 | 0.0076413 |
+| beta_gm1_rc (boost=1 iload=100u) | 0.35528 | 0.2993 | 0.28787 | 0.25183 | 0.31328 | 0.30331 | 0.22817 | 0.3044 |
+| ugf (iload=50u) | 2.7805e+05 | 2.5748e+05 | 2.1641e+05 | 3.1946e+05 | 4.2329e+05 | 3.7384e+05 | 2.6552e+05 | 2.5973e+05 |
+| phase_ugf (iload=50u) | -79.415 | -72.11 | -75.578 | -73.959 | -76.646 | -81.952 | -74.929 | -74.815 |
+| pm_deg (iload=50u) | 100.58 | 107.89 | 104.42 | 106.04 | 103.35 | 98.048 | 105.07 | 105.19 |
+| ugf_hz (iload=50u) | 2.7805e+05 | 2.5748e+05 | 2.1641e+05 | 3.1946e+05 | 4.2329e+05 | 3.7384e+05 | 2.6552e+05 | 2.5973e+05 |
+| gain_margin_db (iload=50u) | 20.663 | 20.51 | 19.86 | 18.924 | 19.134 | 19.122 | 18.273 | 20.378 |
+| loop_low (iload=50u) | 28.099 | 25.874 | 25.701 | 28.481 | 30.995 | 30.829 | 27.465 | 26.715 |
+| branch_low (iload=50u) | 0.013794 | 0.016357 | 0.016604 | 0.012546 | 0.01026 | 0.010491 | 0.013589 | 0.015334 |
+| beta_gm1_rc (iload=50u) | 0.35049 | 0.32167 | 0.32007 | 0.33306 | 0.36382 | 0.36498 | 0.32095 | 0.33221 |
+| ugf (iload=100u) | 3.8179e+05 | 3.945e+05 | 3.1053e+05 | 4.8377e+05 | 6.1835e+05 | 5.0881e+05 | 3.8133e+05 | 3.9173e+05 |
+| phase_ugf (iload=100u) | -76.006 | -69.338 | -70.472 | -69.637 | -73.871 | -79.359 | -69.424 | -71.12 |
+| pm_deg (iload=100u) | 103.99 | 110.66 | 109.53 | 110.36 | 106.13 | 100.64 | 110.58 | 108.88 |
+| ugf_hz (iload=100u) | 3.8179e+05 | 3.945e+05 | 3.1053e+05 | 4.8377e+05 | 6.1835e+05 | 5.0881e+05 | 3.8133e+05 | 3.9173e+05 |
+| gain_margin_db (iload=100u) | 20.006 | 19.663 | 18.288 | 17.952 | 19.112 | 18.317 | 16.394 | 19.766 |
+| loop_low (iload=100u) | 30.447 | 28.38 | 28.196 | 31.048 | 33.41 | 33.246 | 29.95 | 29.295 |
+| branch_low (iload=100u) | 0.012195 | 0.01434 | 0.014663 | 0.01078 | 0.0087864 | 0.009083 | 0.012005 | 0.013173 |
+| beta_gm1_rc (iload=100u) | 0.406 | 0.37634 | 0.37675 | 0.38459 | 0.41143 | 0.4174 | 0.37746 | 0.38407 |
+| ugf (iload=250u) | 7.2116e+05 | 8.6121e+05 | 6.7089e+05 | 1.025e+06 | 1.2031e+06 | 8.6191e+05 | 8.4148e+05 | 8.0378e+05 |
+| phase_ugf (iload=250u) | -73.347 | -72.901 | -65.634 | -71.731 | -79.575 | -79.136 | -62.858 | -74.868 |
+| pm_deg (iload=250u) | 106.65 | 107.1 | 114.37 | 108.27 | 100.42 | 100.86 | 117.14 | 105.13 |
+| ugf_hz (iload=250u) | 7.2116e+05 | 8.6121e+05 | 6.7089e+05 | 1.025e+06 | 1.2031e+06 | 8.6191e+05 | 8.4148e+05 | 8.0378e+05 |
+| gain_margin_db (iload=250u) | 20.729 | 19.658 | 18.493 | 18.373 | 20.612 | 19.811 | 16.171 | 20.778 |
+| loop_low (iload=250u) | 34.53 | 32.557 | 32.498 | 35.204 | 37.348 | 37.284 | 34.24 | 33.464 |
+| branch_low (iload=250u) | 0.01008 | 0.011901 | 0.012041 | 0.0079625 | 0.006393 | 0.0065565 | 0.0098755 | 0.0097118 |
+| beta_gm1_rc (iload=250u) | 0.537 | 0.50519 | 0.50766 | 0.45839 | 0.47111 | 0.47957 | 0.5088 | 0.45764 |
+| ugf (cadd=200p iload=10u) | 1.8222e+05 | 1.4618e+05 | 1.3864e+05 | 1.7132e+05 | 2.2783e+05 | 2.1656e+05 | 1.6439e+05 | 1.4472e+05 |
+| phase_ugf (cadd=200p iload=10u) | -113.97 | -114.31 | -113.56 | -116.85 | -117.23 | -117.22 | -115.78 | -114.62 |
+| pm_deg (cadd=200p iload=10u) | 66.031 | 65.691 | 66.436 | 63.146 | 62.772 | 62.784 | 64.219 | 65.382 |
+| ugf_hz (cadd=200p iload=10u) | 1.8222e+05 | 1.4618e+05 | 1.3864e+05 | 1.7132e+05 | 2.2783e+05 | 2.1656e+05 | 1.6439e+05 | 1.4472e+05 |
+| gain_margin_db (cadd=200p iload=10u) | 32.845 | 34.09 | 36.316 | 34.247 | 30.659 | 33.319 | 36.632 | 33.762 |
+| loop_low (cadd=200p iload=10u) | 26.253 | 23.675 | 23.768 | 25.723 | 28.233 | 28.205 | 25.487 | 24.005 |
+| branch_low (cadd=200p iload=10u) | 0.014795 | 0.017828 | 0.017828 | 0.014048 | 0.011589 | 0.011588 | 0.014613 | 0.017138 |
+| beta_gm1_rc (cadd=200p iload=10u) | 0.3039 | 0.27216 | 0.2751 | 0.2715 | 0.29901 | 0.29802 | 0.27486 | 0.27178 |
+| ugf (cadd=200p iload=100u) | 3.7508e+05 | 3.8526e+05 | 3.0823e+05 | 4.7106e+05 | 5.992e+05 | 4.8815e+05 | 3.759e+05 | 3.8629e+05 |
+| phase_ugf (cadd=200p iload=100u) | -86.187 | -85.38 | -81.619 | -87.219 | -90.685 | -91.625 | -83.182 | -85.311 |
+| pm_deg (cadd=200p iload=100u) | 93.813 | 94.62 | 98.381 | 92.781 | 89.315 | 88.375 | 96.818 | 94.689 |
+| ugf_hz (cadd=200p iload=100u) | 3.7508e+05 | 3.8526e+05 | 3.0823e+05 | 4.7106e+05 | 5.992e+05 | 4.8815e+05 | 3.759e+05 | 3.8629e+05 |
+| gain_margin_db (cadd=200p iload=100u) | 22.049 | 22.172 | 22.84 | 21.656 | 19.961 | 21.403 | 22.723 | 21.833 |
+| loop_low (cadd=200p iload=100u) | 30.454 | 28.414 | 28.211 | 31.085 | 33.442 | 33.237 | 29.967 | 29.325 |
+| branch_low (cadd=200p iload=100u) | 0.012195 | 0.01434 | 0.014663 | 0.01078 | 0.0087864 | 0.009083 | 0.012005 | 0.013173 |
+| beta_gm1_rc (cadd=200p iload=100u) | 0.40634 | 0.37778 | 0.37737 | 0.38625 | 0.41297 | 0.41696 | 0.3782 | 0.38544 |
+| ugf (cadd=200p iload=500u) | 1.3734e+06 | 8.2626e+05 | 1.4544e+06 | 1.357e+06 | 1.8111e+06 | 1.4276e+06 | 1.877e+06 | 1.0737e+06 |
+| phase_ugf (cadd=200p iload=500u) | -95.638 | -88.241 | -95.955 | -96.175 | -110.17 | -93.741 | -98.154 | -96.464 |
+| pm_deg (cadd=200p iload=500u) | 84.362 | 91.759 | 84.045 | 83.825 | 69.83 | 86.259 | 81.846 | 83.536 |
+| ugf_hz (cadd=200p iload=500u) | 1.3734e+06 | 8.2626e+05 | 1.4544e+06 | 1.357e+06 | 1.8111e+06 | 1.4276e+06 | 1.877e+06 | 1.0737e+06 |
+| gain_margin_db (cadd=200p iload=500u) | 18.082 | 21.38 | 16.455 | 18.001 | 17.2 | 17.38 | 14.692 | 20.128 |
+| loop_low (cadd=200p iload=500u) | 37.986 | 33.346 | 36.139 | 37.547 | 40.534 | 40.641 | 37.879 | 35.794 |
+| branch_low (cadd=200p iload=500u) | 0.0095138 | 0.011163 | 0.011326 | 0.0072881 | 0.0058361 | 0.0059072 | 0.0092936 | 0.008882 |
+| beta_gm1_rc (cadd=200p iload=500u) | 0.7545 | 0.51887 | 0.72615 | 0.54952 | 0.62059 | 0.63597 | 0.72798 | 0.54729 |
+| ugf (boost=1 iload=10u) |  | 3.4462e+05 | 3.153e+05 | 4.1209e+05 | 5.189e+05 | 4.6624e+05 | 3.9058e+05 | 3.3252e+05 |
+| phase_ugf (boost=1 iload=10u) |  | -107.19 | -102.4 | -105.4 | -104.01 | -104.3 | -103.33 | -104.66 |
+| pm_deg (boost=1 iload=10u) |  | 72.815 | 77.603 | 74.601 | 75.986 | 75.697 | 76.669 | 75.341 |
+| ugf_hz (boost=1 iload=10u) |  | 3.4462e+05 | 3.153e+05 | 4.1209e+05 | 5.189e+05 | 4.6624e+05 | 3.9058e+05 | 3.3252e+05 |
+| gain_margin_db (boost=1 iload=10u) |  | 22.101 | 23.598 | 20.399 | 19.849 | 22.006 | 21.902 | 21.517 |
+| loop_low (boost=1 iload=10u) |  | 28.661 | 28.925 | 30.771 | 33.037 | 33.246 | 30.648 | 29.048 |
+| branch_low (boost=1 iload=10u) |  | 0.0092426 | 0.0086473 | 0.0058212 | 0.0058174 | 0.0054426 | 0.0054891 | 0.0088258 |
+| beta_gm1_rc (boost=1 iload=10u) |  | 0.25051 | 0.24162 | 0.20116 | 0.26097 | 0.25011 | 0.18702 | 0.25012 |
 
 ### powerdown
 
 | Figure | slow_cold_high_supply | slow_hot_low_supply | slow_hot_high_supply | fast_hot_low_supply | fast_cold_low_supply | fast_cold_high_supply | slow_transistors_fast_passives | fast_transistors_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| iin | -5.6918e-11 | -5.5338e-10 | -3.4603e-09 | -4.1284e-09 | -2.3032e-11 | -1.921e-09 | -3.0965e-09 | -4.1284e-09 |
+| iin | -5.7819e-11 | -5.8464e-10 | -3.7575e-09 | -4.3831e-09 | -2.3525e-11 | -1.9286e-09 | -3.7599e-09 | -4.383e-09 |
 | vpg | 3.6 | 1.8 | 3.6 | 1.8 | 1.8 | 3.6 | 3.6 | 1.8 |
-| vout_v | 3.1958e-10 | 5.6851e-07 | 5.783e-07 | 3.7727e-06 | 4.0925e-09 | 6.8445e-07 | 5.7794e-07 | 3.7751e-06 |
-| ipd_na | 0.056918 | 0.55339 | 3.4603 | 4.1284 | 0.023032 | 1.921 | 3.0965 | 4.1284 |
+| vout_v | 3.1978e-10 | 5.6855e-07 | 5.6133e-07 | 3.7731e-06 | 4.0926e-09 | 6.8445e-07 | 5.6086e-07 | 3.7755e-06 |
+| ipd_na | 0.057819 | 0.58464 | 3.7575 | 4.3831 | 0.023525 | 1.9286 | 3.7599 | 4.383 |
 | pg_v | 3.6 | 1.8 | 3.6 | 1.8 | 1.8 | 3.6 | 3.6 | 1.8 |
-| vgs_max_v | 2.7771 | 1.6901 | 2.8458 | 1.6787 | 1.7717 | 2.896 | 2.8711 | 1.6787 |
-| vgd_max_v | 2.8191 | 1.6901 | 3.1228 | 1.6927 | 1.7717 | 2.9259 | 2.8711 | 1.6926 |
+| vgs_max_v | 2.7758 | 1.6901 | 2.8711 | 1.6787 | 1.7717 | 2.8942 | 2.8711 | 1.6787 |
+| vgd_max_v | 3.0403 | 1.6901 | 2.923 | 1.6926 | 1.7717 | 2.9202 | 2.923 | 1.6925 |
 | exempt_vgd_max_v | 3.6001 | 1.8001 | 3.6001 | 1.8001 | 1.8001 | 3.6001 | 3.6001 | 1.8001 |
 
 ### vin_first
 
 | Figure | slow_cold_high_supply | slow_hot_low_supply | slow_hot_high_supply | fast_hot_low_supply | fast_cold_low_supply | fast_cold_high_supply | slow_transistors_fast_passives | fast_transistors_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| vout_max_v | 0.028917 | 0.029482 | 0.062867 | 0.022999 | 0.01541 | 0.036549 | 0.076297 | 0.019087 |
-| pg_end | 3.5999 | 1.7997 | 3.5998 | 1.7999 | 1.7999 | 3.6 | 3.5999 | 1.7998 |
+| vout_max_v | 0.035847 | 0.033983 | 0.07028 | 0.02711 | 0.021669 | 0.04339 | 0.083804 | 0.023222 |
+| pg_end | 3.5999 | 1.7995 | 3.5998 | 1.7999 | 1.7997 | 3.6 | 3.5999 | 1.7998 |
 | ibias_end | 3.6 | 1.8 | 3.6 | 1.8 | 1.8 | 3.6 | 3.6 | 1.8 |
 | vin_end | 3.6 | 1.8 | 3.6 | 1.8 | 1.8 | 3.6 | 3.6 | 1.8 |
-| pg_below_vin_v | 6.2e-05 | 0.000262 | 0.000231 | 0.000125 | 0.000107 | 3.6e-05 | 0.000121 | 0.00015 |
+| pg_below_vin_v | 8.4e-05 | 0.000524 | 0.000233 | 0.000142 | 0.000343 | 4.5e-05 | 0.000123 | 0.000167 |
 | ibias_pin_v | 3.6 | 1.8 | 3.6 | 1.8 | 1.8 | 3.6 | 3.6 | 1.8 |
 | vgs_max_v | 3.0218 | 1.5211 | 3.0221 | 1.4947 | 1.464 | 2.9105 | 2.9477 | 1.531 |
 | vgd_max_v | 3.0942 | 1.7048 | 3.0221 | 1.7012 | 1.6947 | 2.9105 | 2.9477 | 1.7059 |
-| exempt_vgd_max_v | 3.5999 | 1.7997 | 3.5996 | 1.7998 | 1.7999 | 3.5999 | 3.5998 | 1.7998 |
+| exempt_vgd_max_v | 3.5999 | 1.7993 | 3.5996 | 1.7998 | 1.7995 | 3.5999 | 3.5998 | 1.7997 |
 
 ### loadstep
 
 | Figure | slow_cold_high_supply | slow_hot_low_supply | slow_hot_high_supply | fast_hot_low_supply | fast_cold_low_supply | fast_cold_high_supply | slow_transistors_fast_passives | fast_transistors_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| vstart | 1.2001 | 1.2005 | 1.2001 | 1.2004 | 1.2004 | 1.2001 | 1.2001 | 1.2004 |
-| vlow | 1.1618 | 1.1412 | 1.1419 | 1.1497 | 1.167 | 1.1677 | 1.1481 | 1.1436 |
-| vhigh | 1.2539 | 1.2834 | 1.2817 | 1.2708 | 1.2465 | 1.2451 | 1.2726 | 1.2795 |
-| undershoot_mv | 38.293 | 59.274 | 58.267 | 50.752 | 33.353 | 32.388 | 52.006 | 56.846 |
-| overshoot_mv | 53.853 | 82.971 | 81.541 | 70.344 | 46.144 | 45.006 | 72.455 | 79.09 |
+| vstart | 1.1996 | 1.1986 | 1.1987 | 1.1992 | 1.2001 | 1.2013 | 1.1986 | 1.1992 |
+| vlow | 1.1692 | 1.1522 | 1.1538 | 1.1596 | 1.1735 | 1.1749 | 1.1581 | 1.1555 |
+| vhigh | 1.2383 | 1.2575 | 1.2559 | 1.2479 | 1.2326 | 1.2324 | 1.2504 | 1.253 |
+| undershoot_mv | 30.409 | 46.451 | 44.816 | 39.571 | 26.619 | 26.399 | 40.5 | 43.656 |
+| overshoot_mv | 38.716 | 58.889 | 57.2 | 48.675 | 32.512 | 31.128 | 51.799 | 53.759 |
 
 ### quiescent
 
 | Figure | slow_cold_high_supply | slow_hot_low_supply | slow_hot_high_supply | fast_hot_low_supply | fast_cold_low_supply | fast_cold_high_supply | slow_transistors_fast_passives | fast_transistors_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| iin | -1.4087e-05 | -1.4358e-05 | -1.4361e-05 | -1.5008e-05 | -1.4619e-05 | -1.4621e-05 | -1.4972e-05 | -1.4397e-05 |
+| iin | -1.4373e-05 | -1.4542e-05 | -1.4622e-05 | -1.5252e-05 | -1.4858e-05 | -1.5105e-05 | -1.5234e-05 | -1.464e-05 |
 | iout | 1e-05 | 1e-05 | 1e-05 | 1e-05 | 1e-05 | 1e-05 | 1e-05 | 1e-05 |
-| iq_ua | 4.0869 | 4.3579 | 4.361 | 5.0078 | 4.6194 | 4.6213 | 4.9718 | 4.3968 |
+| iq_ua | 4.3733 | 4.5422 | 4.6219 | 5.2518 | 4.8578 | 5.1055 | 5.2336 | 4.6398 |
+| iin (iload=100u) | -0.00010624 | -0.00010671 | -0.00010655 | -0.00010785 | -0.00010752 | -0.00010745 | -0.00010718 | -0.00010722 |
+| iout (iload=100u) | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0.0001 |
+| iq_ua (iload=100u) | 6.2358 | 6.7114 | 6.5532 | 7.8507 | 7.5207 | 7.4539 | 7.1787 | 7.2213 |
+| iin (iload=500u) | -0.00051521 | -0.00051629 | -0.00051567 | -0.00051852 | -0.0005184 | -0.00051782 | -0.00051629 | -0.0005179 |
+| iout (iload=500u) | 0.0005 | 0.0005 | 0.0005 | 0.0005 | 0.0005 | 0.0005 | 0.0005 | 0.0005 |
+| iq_ua (iload=500u) | 15.212 | 16.294 | 15.666 | 18.524 | 18.397 | 17.815 | 16.29 | 17.897 |
 
 ### regulation
 
 | Figure | slow_cold_high_supply | slow_hot_low_supply | slow_hot_high_supply | fast_hot_low_supply | fast_cold_low_supply | fast_cold_high_supply | slow_transistors_fast_passives | fast_transistors_slow_passives |
 |---|---|---|---|---|---|---|---|---|
-| vout_error_pct (vdd=1.8) | 0.035763 | 0.037809 | 0.037809 | 0.034348 | 0.029714 | 0.029567 | 0.037699 | 0.034509 |
-| vout_min_v (vdd=1.8) | 1.2003 | 1.2003 | 1.2003 | 1.2003 | 1.2003 | 1.2003 | 1.2003 | 1.2003 |
-| vout_max_v (vdd=1.8) | 1.2004 | 1.2005 | 1.2005 | 1.2004 | 1.2004 | 1.2004 | 1.2005 | 1.2004 |
-| vout_error_pct (vdd=3.6) | 0.0060458 | 0.011619 | 0.011619 | 0.014448 | 0.0070814 | 0.0070814 | 0.01151 | 0.014612 |
-| vout_min_v (vdd=3.6) | 1.2 | 1.2 | 1.2 | 1.2 | 1.2 | 1.2 | 1.2 | 1.2 |
-| vout_max_v (vdd=3.6) | 1.2001 | 1.2001 | 1.2001 | 1.2002 | 1.2001 | 1.2001 | 1.2001 | 1.2002 |
+| vout_error_pct (vdd=1.8) | 0.2542 | 0.54804 | 0.54788 | 0.38757 | 0.25353 | 0.25339 | 0.55149 | 0.38621 |
+| vout_min_v (vdd=1.8) | 1.1995 | 1.1986 | 1.1986 | 1.1991 | 1.2001 | 1.2001 | 1.1986 | 1.1991 |
+| vout_max_v (vdd=1.8) | 1.203 | 1.2066 | 1.2066 | 1.2046 | 1.203 | 1.203 | 1.2066 | 1.2046 |
+| vout_error_pct (vdd=3.6) | 0.048017 | 0.12248 | 0.12248 | 0.055831 | 0.10603 | 0.10603 | 0.12285 | 0.055787 |
+| vout_min_v (vdd=3.6) | 1.1994 | 1.1985 | 1.1985 | 1.1996 | 1.2003 | 1.2003 | 1.1985 | 1.1996 |
+| vout_max_v (vdd=3.6) | 1.2003 | 1.2003 | 1.2003 | 1.2007 | 1.2013 | 1.2013 | 1.2003 | 1.2007 |
 
 ### comp_block
 
@@ -564,4 +853,4 @@ These runs reached their operating point only through ngspice's transient fallba
 |---|---|---|---|---|---|---|---|---|
 | tail_v | 0.28914 | 0.36854 | 0.37179 | 0.44235 | 0.36101 | 0.36456 | 0.37179 | 0.44235 |
 | gm1_us | 28.748 | 21.315 | 21.673 | 22.191 | 29.372 | 30.121 | 21.673 | 22.191 |
-| gain_db | 72.302 | 69.174 | 69.524 | 68.703 | 71.977 | 72.477 | 69.524 | 68.703 |
+| gain_db | 72.302 | 69.174 | 69.524 | 68.702 | 71.977 | 72.477 | 69.524 | 68.702 |
