@@ -535,3 +535,19 @@ run), 6 mV lower than the same step in loadstep_fast, while every other row was 
 with a larger capacitor gave 1.0788 V (8 pF), 1.0804 V (9 pF) and 1.0816 V (10 pF, whole run), about
 1.6 mV a picofarad (signoff sim wakeup_step, fast). The tail coupling is now 10 pF. The cause of the
 6 mV between the two benches was not found.
+
+Side effects of the new blocks
+------------------------------
+
+Three figures moved in the whole run, each still within its limit. The wake-up to within 2 % took
+9.99 us at slow against 6.19 us before, because the tail coupling pushes a rising vout's charge into
+the tail and so holds the pair back while boost raises vout. The vout error at vin 1.8 V rose from
+0.033 % to 0.28 % at typical (0.39 % at fast), and over 20 mismatch samples from 0.29 % to 0.53 %.
+Its cause was not examined.
+The largest gate voltage at typical in power-down and in a loss of vddl rose from 2.65
+and 2.83 V to 3.22 and 3.23 V, at vin 3.3 V; which device carries it was not traced.
+
+The waveforms of loadstep_fast and wakeup_step at the fast corner (CI run) show four or five cycles of
+ringing near 12 MHz after the falling edge, damped within about 0.3 us, and no node that runs away.
+Their written samples are at most 10 ns apart, about eight a period, so a peak of that ringing can be
+read a few millivolts short.
