@@ -57,18 +57,18 @@ ready   output     vddl             High once the wake-up sequence has finished
 Operating conditions
 --------------------
 
-========================  =======================================================================
-Condition                 Range
-========================  =======================================================================
-vin                       1.8 to 3.6 V
-vddl                      1.08 to 1.32 V
-Load current              10 to 500 uA, load steps with edges of 100 ns or slower
-Capacitance added on vout  at most 200 pF, beside the macro's own 50 pF
-Temperature               -20 to 85 C
-vref                      1.0 V, from a source that needs no current
-ibias                     1 uA into the pin, with at least 0.1 V of compliance below vin
-clk                       1 MHz, only needed during a wake-up
-========================  =======================================================================
+==========================  =======================================================================
+Condition                   Range
+==========================  =======================================================================
+vin                         1.8 to 3.6 V
+vddl                        1.08 to 1.32 V
+Load current                10 to 500 uA, load steps with edges of 100 ns or slower
+Capacitance added on vout   at most 200 pF, beside the macro's own 50 pF
+Temperature                 -20 to 85 C
+vref                        1.0 V, from a source that needs no current
+ibias                       1 uA into the pin, with at least 0.1 V of compliance below vin
+clk                         1 MHz, only needed during a wake-up
+==========================  =======================================================================
 
 The loop is compensated for the 50 pF inside the macro, and keeps at least 45 degrees with up to 200 pF
 of the supplied domain's own capacitance added on vout (see Stability). With boost held high, which
@@ -275,17 +275,17 @@ Sequencer
 The sequencer is synthesisable SystemVerilog (rtl/ldo_sequencer.sv). In the whole run it is simulated
 in ngspice through d_cosim and Verilator, with vddl-level buffers on its outputs.
 
-=================================================  ===========  ==========  =========
-Figure (limit)                                     Value        View        Run
-=================================================  ===========  ==========  =========
-Self-checking bench, failures (0)                  0 of 5,776   RTL         whole
-Icarus reset test, unknown outputs (0)             0 of 46,812  RTL         whole
-Routing and DRC violations of the routed block (0) 0            layout      whole
-Setup slack at slow, 1 MHz, 5 % derate (0 ns)      99.28 ns     layout      whole
-Hold slack at slow (0 ns)                          0.389 ns     layout      whole
-Setup slack at fast (0 ns)                         99.59 ns     layout      whole
-Hold slack at fast (0 ns)                          0.135 ns     layout      whole
-=================================================  ===========  ==========  =========
+===================================================  ===========  ==========  =========
+Figure (limit)                                       Value        View        Run
+===================================================  ===========  ==========  =========
+Self-checking bench, failures (0)                    0 of 5,776   RTL         whole
+Icarus reset test, unknown outputs (0)               0 of 46,812  RTL         whole
+Routing and DRC violations of the routed block (0)   0            layout      whole
+Setup slack at slow, 1 MHz, 5 % derate (0 ns)        99.28 ns     layout      whole
+Hold slack at slow (0 ns)                            0.389 ns     layout      whole
+Setup slack at fast (0 ns)                           99.59 ns     layout      whole
+Hold slack at fast (0 ns)                            0.135 ns     layout      whole
+===================================================  ===========  ==========  =========
 
 The self-checking bench runs every sequence against a behavioural model of the regulator: enable from
 power-down, the count of boosted cycles, ready two cycles after boost falls and only with vout within
