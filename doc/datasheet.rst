@@ -70,13 +70,19 @@ ibias                       1 uA into the pin, with at least 0.1 V of compliance
 clk                         1 MHz, only needed during a wake-up
 ==========================  =======================================================================
 
+A change of vin between 1.8 and 3.6 V in 10 us or less takes vout outside 1.08 to 1.32 V at light
+load, so vin must change more slowly.
+
 The loop is compensated for the 50 pF inside the macro, and keeps at least 45 degrees with up to 200 pF
 of the supplied domain's own capacitance added on vout (see Stability). With boost held high, which
 lasts only through a wake-up, and 200 pF added, a single run at typical gave 47.2 degrees at 10 uA and
 81.6 degrees at 100 uA (``signoff sim signoff/nitidrail.toml loop --corner typical`` with boost 1 and
 cadd 200p, extracted core); no row holds that case, and the slow and fast corners were not run. Load
 steps with 10 ns edges are outside the rows (see Fast load edges).
-Drive pd from the logic domain's own reset, so that pd is high while vddl comes up.
+
+Drive pd from the logic domain's own reset, so that pd is high while vddl comes up, and keep pd high
+until vin has reached 1.8 V. With pd low while vin is below 1.8 V, vout follows vin and ready can
+already be high.
 
 Regulation
 ----------
@@ -211,9 +217,11 @@ Figure (limit)                                     typical   slow      fast     
 =================================================  ========  ========  ========  ===============  =========
 Input current in power-down (200 nA, at fast)                          19.5 nA   extracted core   whole
 Largest gate voltage in power-down (3.3 V)         3.22 V    1.76 V    2.99 V    extracted core   whole
-vout while vin rises before vddl (0.1 V)           0.051 V   0.020 V   0.060 V   extracted core   whole
-vout, vin first, 20 mismatch samples (0.1 V)       0.069 V                       extracted core   whole
+vout while vin rises in 10 us before vddl (0.1 V)  0.051 V   0.020 V   0.060 V   extracted core   whole
+vout, 10 us vin ramp, 20 mismatch samples (0.1 V)  0.069 V                       extracted core   whole
 =================================================  ========  ========  ========  ===============  =========
+
+With vin rising in 1 us, vout rises above 0.1 V for a short time near the end of the ramp.
 
 Every gate oxide except the pass device's stays within 3.3 V, as gate-source and as gate-drain
 voltage, in every bench of the whole run. The pass device has the whole input from gate to drain in

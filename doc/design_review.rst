@@ -485,3 +485,20 @@ The reviewer found no fault in the oxide voltages of the switch, the plates, the
 vddl, or in the loop, where the inner path through the tail is about 3 % of the main term at crossover
 by hand. It did not run the slow load steps with 10 and 100 ns edges, a wake-up after a long or a short
 power-down, or an entry into power-down that measures how far below 0 V ct goes.
+
+Conditions of use
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A 1 us vin ramp before vddl, pd low while vin is below 1.8 V, and vin changing in 10 us or
+       less each take vout beyond the datasheet's figures
+     - minor
+     - The datasheet now states these conditions
+     - not run

@@ -2,13 +2,14 @@
 
 nitidrail is a capless 1.2 V LDO hard macro on IHP SG13G2 for the always-on sensor domain of a
 sensor-hub chip. It takes 1.8 to 3.6 V, supplies up to 500 uA into 50 pF of on-chip cap_cmim, draws
-about 4.7 uA of quiescent current, and has a power-down pin and a sequenced wake-up. Every device is
-sg13_hv. The error amplifier is a two-stage Miller amplifier whose second stage is the PMOS pass
-device, compensated by CC in series with a triode PMOS (MRC) whose gate comes from a diode-connected
-replica, so that its resistance tracks 1/gm6 over supply, temperature and process. Beside it, a sense
-device and ldo_adapt raise the tail and the replica current with the load, and ldo_fast moves the pass
-gate on fast edges of vout, so that a 10 to 500 uA step with 100 ns edges keeps vout within 1.08 to
-1.32 V.
+about 4.7 uA of quiescent current, and has a power-down pin and a sequenced wake-up. A change of vin
+between 1.8 and 3.6 V in 10 us or less takes vout outside 1.08 to 1.32 V at light load, so vin must
+change more slowly. Every device is sg13_hv. The error amplifier is a two-stage Miller amplifier whose
+second stage is the PMOS pass device, compensated by CC in series with a triode PMOS (MRC) whose gate
+comes from a diode-connected replica, so that its resistance tracks 1/gm6 over supply, temperature and
+process. Beside it, a sense device and ldo_adapt raise the tail and the replica current with the load,
+and ldo_fast moves the pass gate on fast edges of vout, so that a 10 to 500 uA step with 100 ns edges
+keeps vout within 1.08 to 1.32 V.
 
 ```
                  vin
@@ -79,8 +80,8 @@ figures at the three corners.
 | The same: ready after the second enable (pd_glitch_ready) | at most 20 us | 14.06 us | slow, 0.2 us | extracted core | whole run |
 | Largest VGS or VGD, all devices but the pass device, in wake-up, power-down, vin first, loss of vddl, interrupted wake-up and the shifter bench (14 rows) | at most 3.3 V | 3.23 V | typical, wake-up, loss of vddl and interrupted wake-up | extracted core | whole run |
 | The same in the shifter bench and wake-up at slow, 85 C, vin 3.6 V, vddl 1.32 V (four rows ending in _hot) | at most 3.3 V | 3.22 V | wake-up | extracted core | whole run |
-| vout while vin rises before vddl (vin_first_off) | at most 0.1 V | 0.060 V | fast | extracted core | whole run |
-| The same over 20 mismatch samples (vin_first_off_mismatch) | at most 0.1 V | 0.069 V | typical | extracted core | whole run |
+| vout while vin rises in 10 us before vddl (vin_first_off) | at most 0.1 V | 0.060 V | fast | extracted core | whole run |
+| The same 10 us ramp over 20 mismatch samples (vin_first_off_mismatch) | at most 0.1 V | 0.069 V | typical | extracted core | whole run |
 | Lowest vout, 10 to 500 uA and back with 100 ns edges (fast_load_min) | at least 1.08 V | 1.0866 V | fast | extracted core | whole run |
 | Highest vout, the same (fast_load_max) | at most 1.32 V | 1.3170 V | fast | extracted core | whole run |
 | Settling to 1 % after each 100 ns edge (fast_load_settle) | at most 5 us | 1.44 us | fast | extracted core | whole run |
